@@ -1,0 +1,54 @@
+REAPIA power-down current
+* ---------------------------------------------------------------------------
+* sleep.sp  supply and reference current with enable low
+* ---------------------------------------------------------------------------
+.include ../netlist/reapia.spice
+
+* supplies and reference
+vdd   vdd  0 {vdd}
+vref  refs 0 {vref}
+rref  refs ref 10
+
+* chop clock keeps running in sleep
+vclk  clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk  clks clk 100
+
+* enable low, gain code 5, test mode off
+ven   ens  0 0
+ren   ens  en 1k
+vg0   g0s  0 {vdd}
+vg1   g1s  0 0
+vg2   g2s  0 {vdd}
+vtst  tsts 0 0
+vlsel lsls 0 0
+rg0   g0s  g0 1k
+rg1   g1s  g1 1k
+rg2   g2s  g2 1k
+rtst  tsts test 1k
+rlsel lsls lsel 1k
+
+* sense input at 0.9 V common mode
+vinp  inps 0 0.9
+vinn  inns 0 0.9
+rinp  inps inp 1k
+rinn  inns inn 1k
+
+* sampling load
+clp   outp 0 2p
+cln   outn 0 2p
+
+xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
+
+* averaging window
+vwin  win 0 pwl(0 0 3.999u 0 4u 1 11.999u 1 12u 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save win vdd#branch vref#branch
+tran 2n 13u 0 20n
+let ivdd = -i(vdd)
+let iref = -i(vref)
+wrdata sleep.txt ivdd iref win
+.endc
+.end

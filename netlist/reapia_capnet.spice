@@ -1,0 +1,359 @@
+* ---------------------------------------------------------------------------
+* reapia_capnet.spice  choppers, capacitor array, reset and their logic
+* ---------------------------------------------------------------------------
+
+* logic inverter
+.subckt reapia_capnet_inv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device, low leakage
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device, 1 MHz needs no more
+.ends
+
+* logic nand2
+.subckt reapia_capnet_nand2 a b y vdd vss
+xn1 y  a n1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp1 y  a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp2 y  b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+.ends
+
+* logic nand3
+.subckt reapia_capnet_nand3 a b c y vdd vss
+xn1 y  a n1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn2 n1 b n2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn3 n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp1 y  a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp2 y  b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp3 y  c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+.ends
+
+* logic nand4
+.subckt reapia_capnet_nand4 a b c d y vdd vss
+xn1 y  a n1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn2 n1 b n2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn3 n2 c n3  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn4 n3 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp1 y  a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp2 y  b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp3 y  c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp4 y  d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+.ends
+
+* logic nor2
+.subckt reapia_capnet_nor2 a b y vdd vss
+xn1 y  a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn2 y  b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp2 y  b p1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+.ends
+
+* logic nor3
+.subckt reapia_capnet_nor3 a b c y vdd vss
+xn1 y  a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn2 y  b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn3 y  c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp2 p2 b p1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp3 y  c p2  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+.ends
+
+* logic aoi21  y = not(a1 a2 + b)
+.subckt reapia_capnet_aoi21 a1 a2 b y vdd vss
+xn1 y  a1 n1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn2 n1 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn3 y  b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp1 p1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp2 p1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp3 y  b  p1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+.ends
+
+* logic oai21  y = not((a1 + a2) b)
+.subckt reapia_capnet_oai21 a1 a2 b y vdd vss
+xn1 y  a1 n1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn2 y  a2 n1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn3 n1 b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp1 p1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp2 y  a2 p1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp3 y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+.ends
+
+* logic aoi22  y = not(a1 a2 + b1 b2)
+.subckt reapia_capnet_aoi22 a1 a2 b1 b2 y vdd vss
+xn1 y  a1 n1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn2 n1 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn3 y  b1 n2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xn4 n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp1 p1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp2 p1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp3 y  b1 p1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp4 y  b2 p1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+.ends
+
+* logic transmission gate, rail-level signals only
+.subckt reapia_capnet_ltg a b on onb vdd vss
+xn a on  b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+xp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
+.ends
+
+* rising-edge flip-flop, asynchronous clear r
+* clear sets the master to 0 too, so release with ck high keeps q at 0
+.subckt reapia_capnet_dffr d ck r q qn vdd vss
+xi1 ck  ckb  vdd vss reapia_capnet_inv
+xi2 ckb ckd  vdd vss reapia_capnet_inv
+xi0 r   rn   vdd vss reapia_capnet_inv
+xt1 d   m1   ckb ckd vdd vss reapia_capnet_ltg
+xg1 m1  rn   m2  vdd vss reapia_capnet_nand2
+xi3 m2  mf   vdd vss reapia_capnet_inv
+xt2 mf  m1   ckd ckb vdd vss reapia_capnet_ltg
+xt3 m2  s1   ckd ckb vdd vss reapia_capnet_ltg
+xg2 s1  r    q   vdd vss reapia_capnet_nor2
+xi4 q   sf   vdd vss reapia_capnet_inv
+xt4 sf  s1   ckb ckd vdd vss reapia_capnet_ltg
+xi5 q   qn   vdd vss reapia_capnet_inv
+.ends
+
+* delay inverter for the phase gap
+.subckt reapia_capnet_dinv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel, two of these set the 10 ns gap
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shorter than n for equal edges
+.ends
+
+* switch driver, true and complement out
+.subckt reapia_capnet_drv a y yb vdd vss
+xn1 yb a  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives only the second stage
+xp1 yb a  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; l 0.25, pfet at 0.15 leaks 50 nA/um at ff_hot
+xn2 y  yb vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; 1 ns edge into two input switches
+xp2 y  yb vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; l 0.25 for sleep leakage
+.ends
+
+* input switch, pfet well on terminal a
+.subckt reapia_capnet_tgin a b on onb vdd vss
+xn a on  b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 ; with the pfet under 300 Ohm at 0.9 V, tt
+xp a onb b a   sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; well on the signal removes body effect at mid-rail
+.ends
+
+* unit select switch, static, well at vdd
+.subckt reapia_capnet_tgsel a b on onb vdd vss
+xn a on  b vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 226 Ohm at 0.9 V, tt; static, its charge does not matter
+xp a onb b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; well at vdd, a well on xp would couple xp to an unselected plate
+.ends
+
+* feedback chopper switch, output swing 0.6 to 1.2 V
+.subckt reapia_capnet_tgfb a b on onb vdd vss
+xn a on  b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; least charge, its injection depends on the output level
+xp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; well at vdd, outputs differ by up to 0.6 V; pole with Cfb above 100 MHz
+.ends
+
+* small mid-rail switch, well on terminal a
+.subckt reapia_capnet_tgs a b on onb vdd vss
+xn a on  b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; least charge onto vg
+xp a onb b a   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; well on the quiet side, no body effect
+.ends
+
+* unit cap plate return to vg
+.subckt reapia_capnet_tgd a b on onb vdd vss
+xn a on  b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; only holds an unselected unit at zero charge
+xp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; well at vdd, plate may sit at xp
+.ends
+
+* unit cap, 25 fF
+.subckt reapia_capnet_cu top bot
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 ; 25 fF at tt, small Ctot for the chopped loop error
+.ends
+
+* compensation cap, 1.4 pF
+.subckt reapia_capnet_cc top bot
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 ; ten per output make 14 pF
+.ends
+
+* one side: unit 0 fixed, units 1 to 5 selectable, 32 Cu in all
+.subckt reapia_capnet_array x vg s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd vss
+xu0   vg x   reapia_capnet_cu
+xs1   x  p1  s1  s1n vdd vss reapia_capnet_tgsel
+xd1   p1 vg  s1n s1  vdd vss reapia_capnet_tgd
+xu1   vg p1  reapia_capnet_cu
+xs2   x  p2  s2  s2n vdd vss reapia_capnet_tgsel
+xd2   p2 vg  s2n s2  vdd vss reapia_capnet_tgd
+xu2a  vg p2  reapia_capnet_cu
+xu2b  vg p2  reapia_capnet_cu
+xs3   x  p3  s3  s3n vdd vss reapia_capnet_tgsel
+xd3   p3 vg  s3n s3  vdd vss reapia_capnet_tgd
+xu3a  vg p3  reapia_capnet_cu
+xu3b  vg p3  reapia_capnet_cu
+xu3c  vg p3  reapia_capnet_cu
+xu3d  vg p3  reapia_capnet_cu
+xs4   x  p4  s4  s4n vdd vss reapia_capnet_tgsel
+xd4   p4 vg  s4n s4  vdd vss reapia_capnet_tgd
+xu4a  vg p4  reapia_capnet_cu
+xu4b  vg p4  reapia_capnet_cu
+xu4c  vg p4  reapia_capnet_cu
+xu4d  vg p4  reapia_capnet_cu
+xu4e  vg p4  reapia_capnet_cu
+xu4f  vg p4  reapia_capnet_cu
+xu4g  vg p4  reapia_capnet_cu
+xu4h  vg p4  reapia_capnet_cu
+xs5   x  p5  s5  s5n vdd vss reapia_capnet_tgsel
+xd5   p5 vg  s5n s5  vdd vss reapia_capnet_tgd
+xu5a  vg p5  reapia_capnet_cu
+xu5b  vg p5  reapia_capnet_cu
+xu5c  vg p5  reapia_capnet_cu
+xu5d  vg p5  reapia_capnet_cu
+xu5e  vg p5  reapia_capnet_cu
+xu5f  vg p5  reapia_capnet_cu
+xu5g  vg p5  reapia_capnet_cu
+xu5h  vg p5  reapia_capnet_cu
+xu5i  vg p5  reapia_capnet_cu
+xu5j  vg p5  reapia_capnet_cu
+xu5k  vg p5  reapia_capnet_cu
+xu5l  vg p5  reapia_capnet_cu
+xu5m  vg p5  reapia_capnet_cu
+xu5n  vg p5  reapia_capnet_cu
+xu5o  vg p5  reapia_capnet_cu
+xu5p  vg p5  reapia_capnet_cu
+.ends
+
+* compensation bank, 14 pF
+.subckt reapia_capnet_cbank out vss
+xc0 out vss reapia_capnet_cc
+xc1 out vss reapia_capnet_cc
+xc2 out vss reapia_capnet_cc
+xc3 out vss reapia_capnet_cc
+xc4 out vss reapia_capnet_cc
+xc5 out vss reapia_capnet_cc
+xc6 out vss reapia_capnet_cc
+xc7 out vss reapia_capnet_cc
+xc8 out vss reapia_capnet_cc
+xc9 out vss reapia_capnet_cc
+.ends
+
+.subckt reapia_capnet vdd vss inp inn vtp vtn vcm clk en test lsel g0 g1 g2 vgp vgn outp outn phi1 phi2 bgood
+
+* clock gate, first gate of the clock path, clk on the bottom device
+xcg1 en    clk   ckgb  vdd vss reapia_capnet_nand2
+xcg2 ckgb  ckg   vdd   vss reapia_capnet_inv
+
+* gain decoder, sel_k = (code >= k)
+xd1  g0 g1 g2 s1n  vdd vss reapia_capnet_nor3
+xd1b s1n  s1   vdd vss reapia_capnet_inv
+xd2  g1 g2 s2n     vdd vss reapia_capnet_nor2
+xd2b s2n  s2   vdd vss reapia_capnet_inv
+xd3  g1 g0 g2 s3n  vdd vss reapia_capnet_aoi21
+xd3b s3n  s3   vdd vss reapia_capnet_inv
+xd4  g2   s4n  vdd vss reapia_capnet_inv
+xd4b s4n  s4   vdd vss reapia_capnet_inv
+xd5  g1 g0 g2 s5n  vdd vss reapia_capnet_oai21
+xd5b s5n  s5   vdd vss reapia_capnet_inv
+
+* test interlock, tl = test and lsel
+xtl1 test lsel tln vdd vss reapia_capnet_nand2
+xtl2 tln  tl   vdd vss reapia_capnet_inv
+
+* enable and bias-good synchroniser, releases on a falling clock edge
+xen1 en   bgood arst vdd vss reapia_capnet_nand2
+xen2 vdd  ckgb  arst ena enan vdd vss reapia_capnet_dffr
+
+* stored copies of the selects and tl, taken on the falling edge, cleared in sleep
+xc1  s1 ckgb arst c1 c1n vdd vss reapia_capnet_dffr
+xc2  s2 ckgb arst c2 c2n vdd vss reapia_capnet_dffr
+xc3  s3 ckgb arst c3 c3n vdd vss reapia_capnet_dffr
+xc4  s4 ckgb arst c4 c4n vdd vss reapia_capnet_dffr
+xc5  s5 ckgb arst c5 c5n vdd vss reapia_capnet_dffr
+xct  tl ckgb arst ct ctn vdd vss reapia_capnet_dffr
+
+* change detector, eq low while any copy differs
+xe1  s1  c1n s1n c1  e1  vdd vss reapia_capnet_aoi22
+xe2  s2  c2n s2n c2  e2  vdd vss reapia_capnet_aoi22
+xe3  s3  c3n s3n c3  e3  vdd vss reapia_capnet_aoi22
+xe4  s4  c4n s4n c4  e4  vdd vss reapia_capnet_aoi22
+xe5  s5  c5n s5n c5  e5  vdd vss reapia_capnet_aoi22
+xet  tl  ctn tln ct  et  vdd vss reapia_capnet_aoi22
+xe6  e1  e2  e3  ne1 vdd vss reapia_capnet_nand3
+xe7  e4  e5  et  ne2 vdd vss reapia_capnet_nand3
+xe8  ne1 ne2 eq  vdd vss reapia_capnet_nor2
+xe9  ena eq  clr vdd vss reapia_capnet_nand2
+
+* reset timer, 4-bit ripple chain saturating at 15
+xk0  ckgb all1 ck0 vdd vss reapia_capnet_nor2
+xq0  q0n  ck0  clr q0 q0n vdd vss reapia_capnet_dffr
+xq1  q1n  q0n  clr q1 q1n vdd vss reapia_capnet_dffr
+xq2  q2n  q1n  clr q2 q2n vdd vss reapia_capnet_dffr
+xq3  q3n  q2n  clr q3 q3n vdd vss reapia_capnet_dffr
+xk1  q0 q1 q2 q3 all1n vdd vss reapia_capnet_nand4
+xk2  all1n all1 vdd vss reapia_capnet_inv
+xqd  all1 ckg  clr done rch vdd vss reapia_capnet_dffr
+
+* vg reset control, released at count 15
+xv1  all1 vgr  vdd vss reapia_capnet_inv
+xv2  vgr  vgrn vdd vss reapia_capnet_inv
+
+* non-overlap generator, held in phase 1 while rch
+xn1  ckgb done ckh  vdd vss reapia_capnet_nand2
+xn2  ckh  ckhn vdd  vss reapia_capnet_inv
+xn3  ckhn pbd  pa   vdd vss reapia_capnet_nor2
+xn4  ckh  pad  pb   vdd vss reapia_capnet_nor2
+xn5  pa   pa1  vdd  vss reapia_capnet_dinv
+xn6  pa1  pad  vdd  vss reapia_capnet_dinv
+xn7  pb   pb1  vdd  vss reapia_capnet_dinv
+xn8  pb1  pbd  vdd  vss reapia_capnet_dinv
+
+* switch control, phase b also on in reset
+xw1  pa   an   vdd vss reapia_capnet_inv
+xw2  pb   rch  bn  vdd vss reapia_capnet_nor2
+xw3  tl   an   kpa vdd vss reapia_capnet_nor2
+xw4  tl   bn   kpb vdd vss reapia_capnet_nor2
+xw5  tln  an   kta vdd vss reapia_capnet_nor2
+xw6  tln  bn   ktb vdd vss reapia_capnet_nor2
+xw7  an   kfa  vdd vss reapia_capnet_inv
+xw8  bn   kfb  vdd vss reapia_capnet_inv
+
+* switch drivers
+xy1  kpa  pina pinan vdd vss reapia_capnet_drv
+xy2  kpb  pinb pinbn vdd vss reapia_capnet_drv
+xy3  kta  tsta tstan vdd vss reapia_capnet_drv
+xy4  ktb  tstb tstbn vdd vss reapia_capnet_drv
+xy5  kfa  fba  fban  vdd vss reapia_capnet_drv
+xy6  kfb  fbb  fbbn  vdd vss reapia_capnet_drv
+
+* chop phases to the core, rising edges one delay stage after CH1 and CH2
+* The core blanks its output chopper until that edge, so it never integrates
+* the few-ns vg transient while CH1 and CH2 recharge Cin and Cfb.
+xz1  an   pa1  p1d   vdd vss reapia_capnet_nor2
+xz2  pb   pbn  vdd   vss reapia_capnet_inv
+xz3  pbn  pb1  p2d   vdd vss reapia_capnet_nor2
+xy7  p1d  phi1 phi1n vdd vss reapia_capnet_drv
+xy8  p2d  phi2 phi2n vdd vss reapia_capnet_drv
+
+* CH1 pin pair, straight in phase a, crossed in phase b
+xch1 inp  xp  pina pinan vdd vss reapia_capnet_tgin
+xch2 inn  xn  pina pinan vdd vss reapia_capnet_tgin
+xch3 inp  xn  pinb pinbn vdd vss reapia_capnet_tgin
+xch4 inn  xp  pinb pinbn vdd vss reapia_capnet_tgin
+
+* CH1 test pair, only while tl
+xch5 vtp  xp  tsta tstan vdd vss reapia_capnet_tgin
+xch6 vtn  xn  tsta tstan vdd vss reapia_capnet_tgin
+xch7 vtp  xn  tstb tstbn vdd vss reapia_capnet_tgin
+xch8 vtn  xp  tstb tstbn vdd vss reapia_capnet_tgin
+
+* input arrays
+xap  xp vgp s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd vss reapia_capnet_array
+xan  xn vgn s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd vss reapia_capnet_array
+
+* feedback caps, 1 Cu per side
+xfp  vgp fp  reapia_capnet_cu
+xfn  vgn fn  reapia_capnet_cu
+
+* CH2, straight in phase a
+xcf1 fp   outn fba fban vdd vss reapia_capnet_tgfb
+xcf2 fp   outp fbb fbbn vdd vss reapia_capnet_tgfb
+xcf3 fn   outp fba fban vdd vss reapia_capnet_tgfb
+xcf4 fn   outn fbb fbbn vdd vss reapia_capnet_tgfb
+
+* vg reset switches
+xrp  vcm  vgp  vgr vgrn vdd vss reapia_capnet_tgs
+xrn  vcm  vgn  vgr vgrn vdd vss reapia_capnet_tgs
+
+* output compensation
+xop  outp vss reapia_capnet_cbank
+xon  outn vss reapia_capnet_cbank
+
+.ends

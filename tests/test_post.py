@@ -1,0 +1,166 @@
+# ---------------------------------------------------------------------------
+# test_post.py  bench figures from synthetic tables with known answers
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from reapia import measure as m
+from reapia import post
+
+T = m.CHOP_PERIOD
+
+
+def slot_table(gain_factor=1.0, tau=1.5e-6, t_enable=4e-6, vin=0.015, stop=100e-6):
+    time = np.linspace(0, stop, int(stop / 10e-9) + 1)
+    second = time >= 68e-6
+    source = np.where(second, -vin, vin)
+    target = 32 * gain_factor * source
+    after = np.clip(time - t_enable, 0, None)
+    settle = 1 - np.exp(-after / tau)
+    step = np.where(second, 1 - np.exp(-np.clip(time - 68e-6, 0, None) / tau), 0)
+    vod = 32 * gain_factor * vin * (settle - 2 * step)
+    ripple = 0.01 * np.where((time % T) < T / 2, 1, -1)
+    window = ((time > 52e-6) & (time < 68e-6)) | ((time > 84e-6) & (time < 100e-6 - 0.5e-6))
+    table = {
+        "time": time,
+        "vod": vod + np.where(time > t_enable, ripple, 0),
+        "vid": source,
+        "ivdd": np.where(time > t_enable, 90e-6, 50e-9),
+        "en": np.where(time > t_enable, 1.8, 0.0),
+        "win": window.astype(float),
+        "voutp": 0.9 + vod / 2,
+        "voutn": 0.9 - vod / 2,
+    }
+    del target
+    return table
+
+
+def test_windows_found_with_whole_periods():
+    spans = post.windows(slot_table())
+    assert len(spans) == 2
+    assert spans[0][0] == pytest.approx(52e-6, abs=2e-8)
+    assert spans[0][1] == 16
+    assert spans[1][1] == 15
+
+
+def test_slot_figures_known_answers():
+    figures = post.slot(slot_table(gain_factor=0.99))
+    assert figures["gain_error_db"] == pytest.approx(20 * math.log10(0.99), abs=2e-3)
+    assert figures["i_active_ua"] == pytest.approx(90.0, rel=1e-3)
+    # wake: 0.1% of final by per-period averages, about 7 tau of 1.5 us
+    assert 9.0 < figures["t_wake_us"] < 12.0
+
+
+def test_slot_gain_error_catches_a_factor_of_two():
+    assert post.slot(slot_table(gain_factor=0.5))["gain_error_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_slow_settling_shows_in_wake_time():
+    fast = post.slot(slot_table(tau=1.5e-6))["t_wake_us"]
+    slow = post.slot(slot_table(tau=3e-6))["t_wake_us"]
+    assert slow == pytest.approx(2 * fast, rel=0.15)
+
+
+def test_chop_offset_and_ripple():
+    time = np.linspace(0, 40e-6, 40001)
+    square = np.where((time % T) < T / 2, 1, -1)
+    vod = np.where(time < 20e-6, 32 * 30e-6 + 0.02 * square, 0.48 + 0.03 * square)
+    table = {"time": time, "vod": vod, "vid": np.where(time < 20e-6, 0.0, 0.015),
+             "win": (((time > 3.99e-6) & (time < 20e-6)) | ((time > 24e-6) & (time < 39.5e-6))).astype(float)}
+    figures = post.chop(table)
+    assert figures["offset_uv"] == pytest.approx(30.0, abs=0.5)
+    assert figures["ripple_mv"] == pytest.approx(60.0, abs=0.5)
+    table["vod"] = -table["vod"]
+    assert post.chop(table)["offset_uv"] == pytest.approx(-30.0, abs=0.5)
+
+
+def test_chop_offset_window_with_input_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    table = {"time": time, "vod": np.zeros_like(time), "vid": np.full_like(time, 0.015),
+             "win": ((time > 2e-6) & (time < 9e-6)).astype(float)}
+    with pytest.raises(m.MeasureError):
+        post.chop(table)
+
+
+def test_bias_settle_from_enable_and_ramp_picks_the_later():
+    time = np.linspace(0, 30e-6, 30001)
+    enable = np.where(time > 2e-6, 1.8, 0)
+    ramp = np.clip((time - 1e-6) / 5e-6, 0, 1) * 1.8
+    fast = np.where(time > 2e-6, 5e-6 * (1 - np.exp(-(time - 2e-6) / 1e-6)), 0)
+    slow = np.where(time > 1e-6, 5e-6 * (1 - np.exp(-(time - 1e-6) / 2e-6)), 0)
+    table = {"time": time, "en": enable, "vramp": ramp, "ibias_en": fast, "ibias_ramp": slow}
+    figures = post.startup(table)
+    assert figures["t_bias_enable_us"] == pytest.approx(1e6 * 1e-6 * math.log(10), rel=0.01)
+    assert figures["t_bias_ramp_us"] == pytest.approx(1e6 * 2e-6 * math.log(10), abs=0.05)
+    assert figures["t_bias_us"] == figures["t_bias_ramp_us"]
+    table["ibias_en"], table["ibias_ramp"] = slow, fast
+    assert post.startup(table)["t_bias_us"] == pytest.approx(figures["t_bias_us"], abs=1.1)
+
+
+def test_window_marker_must_close():
+    time = np.linspace(0, 5e-6, 501)
+    table = {"time": time, "win": (time > 1e-6).astype(float)}
+    with pytest.raises(m.MeasureError):
+        post.windows(table)
+
+
+def test_missing_table_fails_the_command(tmp_path, capsys):
+    assert post.main(["slot", "--dir", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    table = slot_table()
+    names = ["time", "vod", "vid", "ivdd", "en", "win", "voutp", "voutn"]
+    rows = np.column_stack([table[name] for name in names])[::5]
+    with open(tmp_path / "slot.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows)
+    assert post.main(["slot", "--dir", str(tmp_path), "--plot", str(tmp_path / "slot.png")]) == 0
+    printed = capsys.readouterr().out
+    assert "gain_error_db = " in printed and "t_wake_us = " in printed
+    assert (tmp_path / "slot.png").stat().st_size > 1000
+
+
+def test_cmpm_error_worst_of_both_points_in_either_order():
+    table = {"v-sweep": np.array([-0.65, 0.65]), "vod": np.array([0.65, -0.65]),
+             "voc": np.array([0.88, 0.93]), "vcmref": np.array([0.9, 0.9])}
+    assert post.cmpm(table)["cm_error_mv"] == pytest.approx(30.0)
+    table["voc"] = table["voc"][::-1]
+    assert post.cmpm(table)["cm_error_mv"] == pytest.approx(30.0)
+
+
+def test_cmpm_needs_the_full_scale_points():
+    table = {"v-sweep": np.array([-0.65, 0.65]), "vod": np.array([0.3, -0.3]),
+             "voc": np.array([0.9, 0.9]), "vcmref": np.array([0.9, 0.9])}
+    with pytest.raises(m.MeasureError):
+        post.cmpm(table)
+
+
+def test_r3_errors_against_the_pin_and_ladder_inputs():
+    time = np.linspace(0, 120e-6, 12001)
+    marks = [(34e-6, 42e-6), (70e-6, 78e-6), (106e-6, 114e-6)]
+    window = np.zeros_like(time)
+    for start, stop in marks:
+        window[(time > start) & (time < stop)] = 1
+    vod = np.select([time < 50e-6, time < 90e-6], [32 * 0.015, 16 * 0.015], 16 * 0.01875 * 0.98)
+    table = {"time": time, "vod": vod, "vid": np.full_like(time, 0.015),
+             "vtest": np.full_like(time, 0.01875), "win": window}
+    figures = post.r3(table)
+    assert figures["r3_gain32_error_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["r3_code_error_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["r3_test_error_db"] == pytest.approx(20 * math.log10(0.98), abs=1e-4)
+    table["vtest"] = table["vid"]
+    assert post.r3(table)["r3_test_error_db"] == pytest.approx(20 * math.log10(0.98 * 1.25), abs=1e-4)
+
+
+def test_noise_read_between_grid_points_and_at_one():
+    grid = np.logspace(4, 7, 61)
+    density = 20e-9 * (1 + 1e5 / grid)
+    table = {"frequency": grid, "vn": density}
+    assert post.noise_at(table)["vn_nv_rthz"] == pytest.approx(22.0, rel=1e-3)
+    assert post.noise_at(table, 3.3e5)["vn_nv_rthz"] == pytest.approx(20 * (1 + 1 / 3.3), rel=5e-3)
+    with pytest.raises(m.MeasureError):
+        post.noise_at(table, 2e7)
