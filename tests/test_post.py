@@ -16,7 +16,6 @@ def slot_table(gain_factor=1.0, tau=1.5e-6, t_enable=4e-6, vin=0.015, stop=100e-
     time = np.linspace(0, stop, int(stop / 10e-9) + 1)
     second = time >= 68e-6
     source = np.where(second, -vin, vin)
-    target = 32 * gain_factor * source
     after = np.clip(time - t_enable, 0, None)
     settle = 1 - np.exp(-after / tau)
     step = np.where(second, 1 - np.exp(-np.clip(time - 68e-6, 0, None) / tau), 0)
@@ -33,7 +32,6 @@ def slot_table(gain_factor=1.0, tau=1.5e-6, t_enable=4e-6, vin=0.015, stop=100e-
         "voutp": 0.9 + vod / 2,
         "voutn": 0.9 - vod / 2,
     }
-    del target
     return table
 
 

@@ -50,7 +50,52 @@ res_high_po; plain capacitors in the netlists are estimated wire loads.
 
 ## 3. Results
 
-RESULTS_TABLE
+The table below gives every row of the locked limits and the project's own row, as
+judged by the last whole `signoff run signoff/reapia.toml` (run by `.ci/run` on a clean
+clone of commit 345ebe4). Every figure comes from the schematic netlists with
+estimated wire loads; no layout is extracted yet and no figure comes from the model.
+Each figure is the worst over the corners run. The run ended SIGNOFF OPEN.
+
+| Row | Figure | Worst | Limit | Corners run | Status |
+|---|---|---|---|---|---|
+| gain_error | gain.gain_error_db | -0.86 dB (ss_cold, code 5); tt -0.10 to -0.17 | -0.3 to 0.3 dB | all four, codes 0 to 5 | pending: mid-rail switches at ss_cold, full scale at ss_hot and ff_hot |
+| offset | chop.offset_uv | -245 to 242 uV (3 sigma) | -50 to 50 uV | tt, 30 samples | pending: source in the OTA's chop-edge transients |
+| ripple | chop.ripple_mv | 40.9 mV (mean + 3 sigma) | at most 50 mV | tt, 30 samples | met |
+| noise | noise.vn_nv_rthz | 27.7 nV/rtHz (ss_cold); tt 21.4 | at most 30 | all four | met (estimate from .noise) |
+| wakeup | wake.t_wake_us | 67 us (ss_cold); tt 27 | at most 60 us | all four | pending: slow input path at ss_cold |
+| active_current | supply.i_active_ua | 100.3 uA | at most 120 uA | tt | met |
+| sleep_current | sleep.i_sleep_na | 3.0 nA (ff_hot) | at most 200 nA | all four at 85 C | met |
+| phase_margin | pm.pm_deg | 88.6 deg (ss_cold) | at least 60 deg | all four | met |
+| function_typical | slot.gain_error_db | -0.17 dB | -0.3 to 0.3 dB | tt | met |
+| function | slot.gain_error_db | -0.79 dB (ss_cold) | -0.3 to 0.3 dB | all four | pending: mid-rail switches at ss_cold |
+| cm_phase_margin | cmpm.pm_deg | 77.4 deg (ss_cold) | at least 60 deg | all four | met |
+| bias_startup | startup.t_bias_us | 5.7 us (ss_cold) | at most 10 us | all four | met |
+| model_gain32 | model.gain32_delta_db | none | -0.05 to 0.05 dB | none | pending: model not built |
+| testmode_gain_error | testmode.gain_error_db | none | -0.3 to 0.3 dB | none | pending: sequencer not built |
+| testmode_strobes | testmode.strobes | none | at least 2 | none | pending: sequencer not built |
+| seq_bench | seqtb.failures | none | at most 0 | none | pending: sequencer not built |
+| seq_reset | seqreset.unknowns | none | at most 0 | none | pending: sequencer not built |
+| flow_setup_slack | flow.setup_slack_ns | none | at least 0 ns | none | pending: flow not built |
+| flow_hold_slack | flow.hold_slack_ns | none | at least 0 ns | none | pending: flow not built |
+| flow_violations | flow.violations | none | at most 0 | none | pending: flow not built |
+| offset_stretch | chop.offset_uv | -245 to 242 uV | -20 to 20 uV | tt, 30 samples | stretch, missed |
+| wakeup_stretch | wake.t_wake_us | 67 us (ss_cold) | at most 30 us | all four | stretch, missed (tt 27 us) |
+| supply_ramp_function (own row) | startup.ramp_gain_error_db | -0.78 dB (ss_cold); tt -0.17 | -0.3 to 0.3 dB | all four | pending: mid-rail switches at ss_cold |
+
+Three figures that no row judges come from the same run. The gain bench prints
+sampler_gain_error_db, the gain error with a 2 pF sampler reset to vcm by kit switches
+after every 1 MHz sample: -1.0 dB at gain 1 to -1.7 dB at gain 32 at tt, so the ADC
+must use a tracking (charge-conserving or buffered) sampler. The cmpm bench prints
+the output common-mode error at +/-0.65 V differential: 8 mV at tt, -14 mV at ss_cold
+and 21 mV at ff_hot. `make r3` (plain ngspice at tt) gives -0.17 dB at gain 32, then
+-0.13 dB after a code change to gain 16 while enabled, then -0.13 dB against the
+ladder's step after test entry.
+
+The plot below shows both outputs over one measurement slot at tt (schematic), as
+written by `make slot`: sleep, enable at 4 us, reset for 16 chop cycles, +15 mV and
+then -15 mV in at gain 32.
+
+![Measurement slot at tt](doc/slot_tt.png)
 
 ## 4. Running it
 

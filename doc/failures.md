@@ -107,3 +107,16 @@ gives mean +/- 3 sigma of -245 to 242 uV against 50 uV. It does not follow the O
 offset that the ripple shows. In one sample it stays at -143 uV with capnet's
 mismatch switched off, and becomes +84 uV when the CH3 lag is removed, so it comes
 from the chop-edge transients in the OTA rather than from the choppers' own charge.
+
+**Full scale at gain 1 loses 0.5 to 0.6 dB at 85 C (open).** The whole run gives
+-0.62 dB at ss_hot and -0.46 dB at ff_hot at code 0 with +/-0.6 V differential,
+against -0.12 dB at tt. Probable cause, not yet confirmed by a run: each CH1 pfet has
+its well on its pin, so an off switch whose other side sits at the opposite pin is
+forward biased by the whole 0.6 V differential, and that diode leaks Cin's charge when
+hot. The fix to try is a well on the higher of the two pins or on vdd with a wider
+device.
+
+**Full scale at gain 32 loses 0.43 dB at ss_hot (open).** The slot at 15 mV in gives
+-0.27 dB at the same corner, so the loss grows with the output swing at 1.62 V. The
+core's own deck showed the PMOS cascode 31 mV into triode at a 1.215 V output at
+ss_hot, because its gate bias does not track temperature.
