@@ -82,12 +82,12 @@ Each figure is the worst over the corners run. The run ended SIGNOFF OPEN.
 | wakeup_stretch | wake.t_wake_us | 67 us (ss_cold) | at most 30 us | all four | stretch, missed (tt 27 us) |
 | supply_ramp_function (own row) | startup.ramp_gain_error_db | -0.78 dB (ss_cold); tt -0.17 | -0.3 to 0.3 dB | all four | pending: mid-rail switches at ss_cold |
 
-Three figures that no row judges come from the same run. The gain bench prints
+Two figures that no row judges come from the same run. The gain bench prints
 sampler_gain_error_db, the gain error with a 2 pF sampler reset to vcm by kit switches
 after every 1 MHz sample: -1.0 dB at gain 1 to -1.7 dB at gain 32 at tt, so the ADC
 must use a tracking (charge-conserving or buffered) sampler. The cmpm bench prints
 the output common-mode error at +/-0.65 V differential: 8 mV at tt, -14 mV at ss_cold
-and 21 mV at ff_hot. `make r3` (plain ngspice at tt) gives -0.17 dB at gain 32, then
+and 21 mV at ff_hot. Outside that run, `make r3` (plain ngspice at tt) gives -0.17 dB at gain 32, then
 -0.13 dB after a code change to gain 16 while enabled, then -0.13 dB against the
 ladder's step after test entry.
 
