@@ -162,3 +162,45 @@ def test_noise_read_between_grid_points_and_at_one():
     assert post.noise_at(table, 3.3e5)["vn_nv_rthz"] == pytest.approx(20 * (1 + 1 / 3.3), rel=5e-3)
     with pytest.raises(m.MeasureError):
         post.noise_at(table, 2e7)
+
+
+def gain_table(code=5, factor=0.99, sampler_factor=0.9):
+    """Full scale +/-0.6 V/G, one polarity a window, both samplers scaled."""
+    gain = m.nominal_gain(code)
+    time = np.linspace(0, 51e-6, 5101)
+    vin = np.where(time < 34e-6, 0.6 / gain, -0.6 / gain)
+    window = ((time > 30e-6) & (time < 34e-6)) | ((time > 46e-6) & (time < 50e-6))
+    return {
+        "time": time,
+        "vod": gain * factor * vin,
+        "vods": gain * sampler_factor * vin,
+        "vid": vin,
+        "en": np.where(time > 2e-6, 1.8, 0.0),
+        "win": window.astype(float),
+        "code": np.full_like(time, code),
+    }
+
+
+def test_gain_figures_of_both_samplers():
+    figures = post.gain(gain_table(code=5, factor=0.99, sampler_factor=0.9))
+    assert figures["gain_error_db"] == pytest.approx(20 * math.log10(0.99), abs=1e-4)
+    assert figures["sampler_gain_error_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-4)
+    assert post.gain(gain_table(code=0, factor=0.5))["gain_error_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_gain_picks_the_worse_polarity_in_either_order():
+    for first, second in ((0.99, 0.97), (0.97, 0.99)):
+        table = gain_table(code=3)
+        table["vod"] = np.where(table["time"] < 34e-6, first, second) * 8 * table["vid"]
+        assert post.gain(table)["gain_error_db"] == pytest.approx(20 * math.log10(0.97), abs=1e-4)
+
+
+def test_gain_needs_a_steady_code_and_its_input():
+    table = gain_table()
+    table["code"][3000:] = 4
+    with pytest.raises(m.MeasureError):
+        post.gain(table)
+    table = gain_table()
+    del table["vid"]
+    with pytest.raises(m.MeasureError):
+        post.gain(table)

@@ -89,7 +89,10 @@ must use a tracking (charge-conserving or buffered) sampler. The cmpm bench prin
 the output common-mode error at +/-0.65 V differential: 8 mV at tt, -14 mV at ss_cold
 and 21 mV at ff_hot. Outside that run, `make r3` (plain ngspice at tt) gives -0.17 dB at gain 32, then
 -0.13 dB after a code change to gain 16 while enabled, then -0.13 dB against the
-ladder's step after test entry.
+ladder's step after test entry. `make duty` (plain ngspice at tt, schematic, 1 mV put
+on one OTA input gate of a copy of the netlist) gives an input offset of -30.1, +4.6
+and +39.5 uV at 49, 50 and 51% clock duty: the chop clock needs a duty tolerance,
+which is still open (pending clock_duty).
 
 The plot below shows both outputs over one measurement slot at tt (schematic), as
 written by `make slot`: sleep, enable at 4 us, reset for 16 chop cycles, +15 mV and
@@ -110,6 +113,7 @@ numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages).
 | `make slot` | the main job: one measurement slot at tt, printing the gain error, wake-up time and supply current, and writing `build/slot_tt.png` with both outputs |
 | `make test` | the unit tests of the measurements, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make r3` | a code change and then test entry while enabled, at tt, in plain ngspice |
+| `make duty` | the chop bench at 49, 50 and 51% clock duty with 1 mV put on one OTA input gate of a netlist copy, at tt, in plain ngspice (second review, case S1) |
 
 Figures of the benches are printed by `python3 -m reapia.post BENCH` from the table
 that each deck writes into its run folder; the measurements are chop-period averages

@@ -120,3 +120,11 @@ device.
 -0.27 dB at the same corner, so the loss grows with the output swing at 1.62 V. The
 core's own deck showed the PMOS cascode 31 mV into triode at a 1.215 V output at
 ss_hot, because its gate bias does not track temperature.
+
+**Whole CI takes about 33 minutes against the 30 aimed at (open).** The gain bench
+carries a second amplifier for the resetting-sampler figure (B1) at every code and
+corner. Plain ngspice at tt, code 1, on this machine: 79 s for the gain deck without
+that amplifier, 307 s with it asleep and 338 s (code 0, through `signoff sim`) with it
+running, so its matrix costs about four times the bench's time even in sleep. A deck
+cannot leave it out at some codes, because the sign-off run keeps no `.if`. To try:
+the B1 figure at gains 1 and 32 from a deck of its own.
