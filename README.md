@@ -52,7 +52,7 @@ res_high_po; plain capacitors in the netlists are estimated wire loads.
 
 The table below gives every row of the locked limits and the project's own row, as
 judged by the last whole `signoff run signoff/reapia.toml` (run by `.ci/run` on a clean
-clone of commit 345ebe4). Every figure comes from the schematic netlists with
+clone of commit 902b1d9; the run of 345ebe4 gave the same figures). Every figure comes from the schematic netlists with
 estimated wire loads; no layout is extracted yet and no figure comes from the model.
 Each figure is the worst over the corners run. The run ended SIGNOFF OPEN.
 

@@ -121,7 +121,8 @@ device.
 core's own deck showed the PMOS cascode 31 mV into triode at a 1.215 V output at
 ss_hot, because its gate bias does not track temperature.
 
-**Whole CI takes about 33 minutes against the 30 aimed at (open).** The gain bench
+**Whole CI takes 33 to 45 minutes against the 30 aimed at (open).** The clean-clone
+runs of 345ebe4 and 902b1d9 took about 33 and 45 minutes on 8 cores. The gain bench
 carries a second amplifier for the resetting-sampler figure (B1) at every code and
 corner. Plain ngspice at tt, code 1, on this machine: 79 s for the gain deck without
 that amplifier, 307 s with it asleep and 338 s (code 0, through `signoff sim`) with it
