@@ -57,9 +57,10 @@ duty: $(HEADER)
 	        -e "s|2n 2n 498n 1u)|2n 2n $$((10 * d - 2))n 1u)|" benches/chop.sp > build/duty/d$$d/chop.sp; \
 	    grep -q "$$((10 * d - 2))n 1u)" build/duty/d$$d/chop.sp || { echo "duty: clock not set"; exit 1; }; \
 	done
-	@for d in $(DUTIES); do \
-	    (cd build/duty/d$$d && ngspice -b chop.sp > chop.log 2>&1) & \
-	done; wait
+	@pids=; for d in $(DUTIES); do \
+	    (cd build/duty/d$$d && ngspice -b chop.sp > chop.log 2>&1) & pids="$$pids $$!"; \
+	done; failed=0; for p in $$pids; do wait $$p || failed=1; done; \
+	[ $$failed = 0 ] || { tail -n 20 build/duty/d*/chop.log; echo "duty: ngspice failed"; exit 1; }
 	@for d in $(DUTIES); do \
 	    echo "duty $$d%:"; $(PYTHON) -m reapia.post chop --dir build/duty/d$$d || exit 1; \
 	done > build/duty/figures.txt
