@@ -2,15 +2,27 @@
 # Makefile  REAPIA main job, tests and recorded runs
 # ---------------------------------------------------------------------------
 SIGNOFF ?= signoff
-PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SLOTRUN := build/signoff/reapia.sim.slot/spec/slot/tt
 HEADER  := build/header_tt.spice
 
-.PHONY: slot test unit signoff r3 duty clean
+# python packages in a venv of the project's own; the bench posts that signoff
+# starts find its python3 first on PATH
+VENV       := build/venv
+BASEPYTHON := $(shell command -v python3)
+PYTHON     := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: slot test unit signoff r3 duty sens sampler crossings clean layout
+
+$(VENV)/installed: requirements.txt
+	@[ -n "$(BASEPYTHON)" ] || { echo "python3 is not installed"; exit 1; }
+	$(BASEPYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # one measurement slot at tt
-slot:
+slot: $(VENV)/installed
 	$(SIGNOFF) sim signoff/reapia.toml slot --corner tt --samples 0
 	cp $(SLOTRUN)/slot.png build/slot_tt.png
 	@echo "plot of both outputs: build/slot_tt.png"
@@ -20,10 +32,10 @@ test: unit signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-unit:
+unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/installed
 	@for config in $(CONFIGS); do \
 	    echo "---- $(SIGNOFF) run $$config ----"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -34,18 +46,39 @@ $(HEADER): benches/header.spice.in
 	@mkdir -p build
 	sed -e 's|@PDK_ROOT@|$(PDK_ROOT)|g' $< > $@
 
-r3: $(HEADER)
+r3: $(HEADER) $(VENV)/installed
 	@mkdir -p build/r3
 	cp benches/r3.sp build/r3/r3.sp
 	cp benches/spiceinit build/r3/.spiceinit
 	cd build/r3 && ngspice -b r3.sp > r3.log 2>&1 || { tail -20 r3.log; exit 1; }
 	$(PYTHON) -m reapia.post r3 --dir build/r3 | tee build/r3/figures.txt
 
+# gain with a 2 pF sampler reset to vcm every cycle (review B1), gains 1 and 32,
+# plain ngspice at tt
+sampler: $(HEADER) $(VENV)/installed
+	@pids=; for code in 0 5; do \
+	    d=build/sampler$$code; mkdir -p $$d; cp benches/spiceinit $$d/.spiceinit; \
+	    sed -e "s|^.param code = 5|.param code = $$code|" benches/sampler.sp > $$d/sampler.sp; \
+	    grep -q "^.param code = $$code" $$d/sampler.sp || { echo "sampler: code not set"; exit 1; }; \
+	    (cd $$d && ngspice -b sampler.sp > sampler.log 2>&1) & pids="$$pids $$!"; \
+	done; failed=0; for p in $$pids; do wait $$p || failed=1; done; \
+	[ $$failed = 0 ] || { tail -n 20 build/sampler*/sampler.log; echo "sampler: ngspice failed"; exit 1; }
+	@for code in 0 5; do \
+	    echo "code $$code:"; $(PYTHON) -m reapia.post sampler --dir build/sampler$$code || exit 1; \
+	done | tee build/sampler_figures.txt
+
+# each block's shortest bench at the range crossings beyond the sign-off corners
+CROSSJOBS ?= 4
+crossings: $(VENV)/installed
+	$(SIGNOFF) sim crossings/crossings.toml slot pm cmpm startup sleep \
+	    --corner ss_cold_hv,ff_hot_lv,ff_hot_rchigh,ss_cold_rclow \
+	    --out build/crossings -j $(CROSSJOBS) | tee build/crossings_figures.txt
+
 # chop-clock duty study (second review, case S1), plain ngspice at tt: the chop
 # bench on a copy of the netlist with 1 mV in series with one OTA input gate,
 # the clock at 49, 50 and 51% duty; the offset moves by the duty term alone
 DUTIES := 49 50 51
-duty: $(HEADER)
+duty: $(HEADER) $(VENV)/installed
 	@rm -rf build/duty && mkdir -p build/duty/net
 	cp netlist/*.spice build/duty/net/
 	sed -i -e 's|^xm1    fa    vgp   tail|xm1    fa    vgpo  tail|' \
@@ -65,6 +98,81 @@ duty: $(HEADER)
 	    echo "duty $$d%:"; $(PYTHON) -m reapia.post chop --dir build/duty/d$$d || exit 1; \
 	done > build/duty/figures.txt
 	@cat build/duty/figures.txt
+
+# one-gate offset sensitivity (design review C1), plain ngspice at tt: the chop
+# bench without mismatch on copies of the netlist, each with 1 mV in series with
+# the gate of one device (or one side's units) of a matched pair; the offset per
+# mV is read against the copy with no source, and the share is that figure times
+# sigma(Vt) of one side times sqrt(2), from the kit's Avt over sqrt(W L)
+SENSDIR  ?= build/sens
+SENSJOBS ?= 3
+AVT_N    := 3.36
+AVT_P    := 5.86
+# case:file:instances (regular expression):gate net:n or p
+SENSCASES := \
+	none:reapia_ota:-:-:n \
+	input_pair:reapia_ota:xm1:vgp:n \
+	pmos_sources:reapia_ota:xm3_[0-9]+:cmfb:p \
+	pmos_cascode:reapia_ota:xm5:vcp:p \
+	nmos_cascode:reapia_ota:xm7:vcn:n \
+	nmos_sinks:reapia_ota:xm9_[0-9]+:ns:n \
+	ch3_switch:reapia_ota:xs1:phi2:p \
+	cmfb_sense:reapia_cmfb:xma2:vcm:n
+sens: $(HEADER) $(VENV)/installed
+	@rm -rf $(SENSDIR) && mkdir -p $(SENSDIR)
+	@for c in $(SENSCASES); do \
+	    set -- $$(echo "$$c" | tr : ' '); d=$(SENSDIR)/$$1; \
+	    mkdir -p $$d/net; cp netlist/*.spice $$d/net/; cp benches/spiceinit $$d/.spiceinit; \
+	    if [ $$1 != none ]; then \
+	        awk -v pattern="^($$3)$$" -v gate=$$4 -v out=$$d/devices.txt ' \
+	            $$1 ~ pattern && $$3 == gate { \
+	                w = 0; l = 0; k = 1; \
+	                for (i = 4; i <= NF; i++) { \
+	                    if ($$i ~ /^w=/) w = substr($$i, 3); \
+	                    if ($$i ~ /^l=/) l = substr($$i, 3); \
+	                    if ($$i ~ /^mult=/) k = substr($$i, 6); \
+	                } \
+	                $$3 = "sens_" gate; n++; area += w * l * k; wl = w "/" l; \
+	            } \
+	            /^\.ends/ && n && !done { print "vsens  sens_" gate " " gate " 1m"; done = 1 } \
+	            { print } \
+	            END { print n, area, wl > out }' netlist/$$2.spice > $$d/net/$$2.spice; \
+	        grep -q "^vsens  sens_$$4 $$4 1m" $$d/net/$$2.spice || { echo "sens: $$1 not inserted"; exit 1; }; \
+	    fi; \
+	    sed -e 's|^.include ../netlist/reapia.spice|.include $(CURDIR)/$(HEADER)\n.include net/reapia.spice|' \
+	        benches/chop.sp > $$d/chop.sp; \
+	    grep -q '^\.options.*reltol=1e-[4-9]' $$d/chop.sp || \
+	        sed -i -e 's|^\.include net/reapia.spice|&\n.options reltol=1e-4|' $$d/chop.sp; \
+	    grep -q '^\.include net/reapia.spice' $$d/chop.sp || { echo "sens: netlist copy not included"; exit 1; }; \
+	done
+	@for c in $(SENSCASES); do echo $${c%%:*}; done | \
+	    xargs -P $(SENSJOBS) -I{} sh -c 'cd $(SENSDIR)/{} && ngspice -b chop.sp > chop.log 2>&1' || \
+	    { tail -n 20 $(SENSDIR)/*/chop.log; echo "sens: ngspice failed"; exit 1; }
+	@for c in $(SENSCASES); do \
+	    set -- $$(echo "$$c" | tr : ' '); \
+	    offset=$$($(PYTHON) -m reapia.post chop --dir $(SENSDIR)/$$1 | sed -n 's/^offset_uv = //p'); \
+	    [ -n "$$offset" ] || { echo "sens: no offset for $$1"; exit 1; }; \
+	    if [ $$1 = none ]; then echo "$$1 $$offset 0 0 -"; \
+	    else echo "$$1 $$offset $$(cat $(SENSDIR)/$$1/devices.txt) $$5"; fi; \
+	done | awk -v avtn=$(AVT_N) -v avtp=$(AVT_P) ' \
+	    $$1 == "none" { base = $$2; printf "offset with no source: %.2f uV\n", base; \
+	        printf "%-14s %5s %10s %14s %16s %10s\n", "device", "units", "W/L", "offset uV/mV", "sigma(Vt) mV", "share uV"; next } \
+	    { per = $$2 - base; sigma = ($$6 == "p" ? avtp : avtn) / sqrt($$4); \
+	      share = (per < 0 ? -per : per) * sigma * sqrt(2); sum += share * share; \
+	      printf "%-14s %5d %10s %14.2f %16.3f %10.2f\n", $$1, $$3, $$5, per, sigma, share } \
+	    END { printf "root sum of squares of the shares: %.1f uV\n", sqrt(sum) }' | tee $(SENSDIR)/table.txt
+
+# the drawn core: layout/core.tcl in Magic (batch) writes build/layout/
+# reapia_core.gds and .mag, which signoff/core.toml reads
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/reapia_core.gds build/layout/reapia_core.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || \
+	    { tail -n 20 build/layout/core.log; echo "layout: magic failed"; exit 1; }
+	@grep -q '^reapia_core: ' build/layout/core.log && [ -s build/layout/reapia_core.gds ] || \
+	    { grep -i -A3 'error' build/layout/core.log | head -n 20; echo "layout: not written"; exit 1; }
+	@grep '^reapia_core: ' build/layout/core.log
 
 clean:
 	rm -rf build

@@ -42,6 +42,9 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 * offset window at zero input, ripple window at 15 mV
 vwin  win 0 pwl(0 0 29.999u 0 30u 1 33.999u 1 34u 0 45.999u 0 46u 1 47.999u 1 48u 0)
 
+* figure judged at 0.1% or at the offset level, so ten times the default tolerance
+.options reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,6 @@
 REAPIA gain error at one code, full scale, both polarities
 * ---------------------------------------------------------------------------
-* gain.sp  full-scale gain error, tracking and resetting samplers
+* gain.sp  full-scale gain error at one code
 * ---------------------------------------------------------------------------
 .include ../netlist/reapia.spice
 
@@ -37,31 +37,11 @@ vinp  inps 0 pwl(0 {0.9 + vside} 34u {0.9 + vside} 34.01u {0.9 - vside})
 vinn  inns 0 pwl(0 {0.9 - vside} 34u {0.9 - vside} 34.01u {0.9 + vside})
 rinp  inps inp 1k
 rinn  inns inn 1k
-rinp2 inps inp2 1k
-rinn2 inns inn2 1k
 
-* amplifier with the tracking 2 pF sampler
+* tracking 2 pF sampler
 clp   outp 0 2p
 cln   outn 0 2p
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
-
-* second amplifier with a 2 pF sampler reset to vcm after every sample
-xdut2 vdd 0 inp2 inn2 ref clk en test lsel g0 g1 g2 outp2 outn2 reapia
-vcms  vcms 0 0.9
-vtrk  trk  0 pulse({vdd} 0 0.7u 2n 2n 26n 1u)
-vrst  rsts 0 pulse(0 {vdd} 0.705u 2n 2n 16n 1u)
-vtrkb trkb 0 pulse(0 {vdd} 0.7u 2n 2n 26n 1u)
-vrstb rstb 0 pulse({vdd} 0 0.705u 2n 2n 16n 1u)
-xtnp  outp2 trk  smpp 0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtpp  outp2 trkb smpp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtnn  outn2 trk  smpn 0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtpn  outn2 trkb smpn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrnp  smpp  rsts vcms 0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpp  smpp  rstb vcms vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrnn  smpn  rsts vcms 0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpn  smpn  rstb vcms vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-csp   smpp 0 2p
-csn   smpn 0 2p
 
 * averaging windows, one a polarity
 vwin  win 0 pwl(0 0 29.999u 0 30u 1 33.999u 1 34u 0 45.999u 0 46u 1 49.999u 1 50u 0)
@@ -69,12 +49,11 @@ vwin  win 0 pwl(0 0 29.999u 0 30u 1 33.999u 1 34u 0 45.999u 0 46u 1 49.999u 1 50
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn outp2 outn2 inps inns ens win code
+save outp outn inps inns ens win code
 tran 2n 51u 0 20n
 let vod  = v(outp) - v(outn)
-let vods = v(outp2) - v(outn2)
 let vid  = v(inps) - v(inns)
 let en   = v(ens)
-wrdata gain.txt vod vods vid en win code
+wrdata gain.txt vod vid en win code
 .endc
 .end

@@ -42,6 +42,9 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 * final value window, 64 to 80 us after enable
 vwin  win 0 pwl(0 0 65.999u 0 66u 1 81.999u 1 82u 0)
 
+* figure judged at 0.1% or at the offset level, so ten times the default tolerance
+.options reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

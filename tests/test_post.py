@@ -164,8 +164,8 @@ def test_noise_read_between_grid_points_and_at_one():
         post.noise_at(table, 2e7)
 
 
-def gain_table(code=5, factor=0.99, sampler_factor=0.9):
-    """Full scale +/-0.6 V/G, one polarity a window, both samplers scaled."""
+def gain_table(code=5, factor=0.99):
+    """Full scale +/-0.6 V/G, one polarity a window, output scaled."""
     gain = m.nominal_gain(code)
     time = np.linspace(0, 51e-6, 5101)
     vin = np.where(time < 34e-6, 0.6 / gain, -0.6 / gain)
@@ -173,7 +173,6 @@ def gain_table(code=5, factor=0.99, sampler_factor=0.9):
     return {
         "time": time,
         "vod": gain * factor * vin,
-        "vods": gain * sampler_factor * vin,
         "vid": vin,
         "en": np.where(time > 2e-6, 1.8, 0.0),
         "win": window.astype(float),
@@ -182,8 +181,9 @@ def gain_table(code=5, factor=0.99, sampler_factor=0.9):
 
 
 def test_gain_figures_of_both_samplers():
-    figures = post.gain(gain_table(code=5, factor=0.99, sampler_factor=0.9))
+    figures = post.gain(gain_table(code=5, factor=0.99))
     assert figures["gain_error_db"] == pytest.approx(20 * math.log10(0.99), abs=1e-4)
+    figures = post.sampler(gain_table(code=5, factor=0.9))
     assert figures["sampler_gain_error_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-4)
     assert post.gain(gain_table(code=0, factor=0.5))["gain_error_db"] == pytest.approx(-6.02, abs=0.01)
 
