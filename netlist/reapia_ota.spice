@@ -19,8 +19,18 @@ xmb8   vcp   vcp   xp    vdd  sky130_fd_pr__pfet_01v8 w=7     l=1    ad=2.03   a
 xmb3   xp    vcp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=2.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; triode foot, source vsd near 0.28 V
 
 * input pair
-xm1    fa    vgp   tail  vss  sky130_fd_pr__nfet_01v8 w=120   l=0.6  ad=34.8   as=34.8   pd=240.6  ps=240.6                 ; 72 um2 for offset, weak inversion for gm
-xm2    fb    vgn   tail  vss  sky130_fd_pr__nfet_01v8 w=120   l=0.6  ad=34.8   as=34.8   pd=240.6  ps=240.6                 ; 72 um2 for offset, weak inversion for gm
+xm1    da    vgp   tail  vss  sky130_fd_pr__nfet_01v8 w=120   l=0.6  ad=34.8   as=34.8   pd=240.6  ps=240.6                 ; 72 um2 for offset, weak inversion for gm
+xm2    db    vgn   tail  vss  sky130_fd_pr__nfet_01v8 w=120   l=0.6  ad=34.8   as=34.8   pd=240.6  ps=240.6                 ; 72 um2 for offset, weak inversion for gm
+
+* input-pair cascodes: they hold da and db still while the folding nodes fa and
+* fb step by the pmos cascodes' Vt difference at every chop edge, so that step no
+* longer reaches vg through the pair's gate-drain capacitance (review C1)
+xm11   fa    vbc   da    vss  sky130_fd_pr__nfet_01v8 w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58                 ; weak inversion at 30 uA, vgs below the diode's
+xm12   fb    vbc   db    vss  sky130_fd_pr__nfet_01v8 w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58                 ; weak inversion at 30 uA, vgs below the diode's
+* their gate rides the tail by one diode drop, so the pair's vds tracks the input
+* common mode, process and temperature
+xmb11  vbc   ibo   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2     l=1.5  ad=0.58   as=0.58   pd=4.58   ps=4.58                  ; one unit into the level-shift diode
+xmb12  vbc   vbc   tail  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; narrow and long, vgs about 0.25 V above the cascodes' for pair vds
 xm0    tail  nb    vss   vss  sky130_fd_pr__nfet_01v8 w=2.5   l=1.25 ad=0.725  as=0.725  pd=5.58   ps=5.58   mult=50  m=50  ; 60 uA tail, gm1 560 uS
 
 * pmos sources, gate from cmfb
@@ -127,6 +137,7 @@ xe2    vcp   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5  ad=0.1218 a
 xe3    nb    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
 xe4    vcn   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
 xe7    ns    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
+xe8    vbc   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
 xe5    outp  enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; pulls 16 pF down in a few us
 xe6    outn  enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; pulls 16 pF down in a few us
 
