@@ -13,7 +13,7 @@ BASEPYTHON := $(shell command -v python3)
 PYTHON     := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: slot test unit signoff r3 duty sens sampler crossings clean layout
+.PHONY: slot test unit signoff r3 duty sens sampler crossings clean layout layout-plot
 
 $(VENV)/installed: requirements.txt
 	@[ -n "$(BASEPYTHON)" ] || { echo "python3 is not installed"; exit 1; }
@@ -35,7 +35,7 @@ test: unit signoff
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed layout
 	@for config in $(CONFIGS); do \
 	    echo "---- $(SIGNOFF) run $$config ----"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -105,6 +105,7 @@ duty: $(HEADER) $(VENV)/installed
 # mV is read against the copy with no source, and the share is that figure times
 # sigma(Vt) of one side times sqrt(2), from the kit's Avt over sqrt(W L)
 SENSDIR  ?= build/sens
+SENSNET  ?= netlist
 SENSJOBS ?= 3
 AVT_N    := 3.36
 AVT_P    := 5.86
@@ -122,7 +123,7 @@ sens: $(HEADER) $(VENV)/installed
 	@rm -rf $(SENSDIR) && mkdir -p $(SENSDIR)
 	@for c in $(SENSCASES); do \
 	    set -- $$(echo "$$c" | tr : ' '); d=$(SENSDIR)/$$1; \
-	    mkdir -p $$d/net; cp netlist/*.spice $$d/net/; cp benches/spiceinit $$d/.spiceinit; \
+	    mkdir -p $$d/net; cp $(SENSNET)/*.spice $$d/net/; cp benches/spiceinit $$d/.spiceinit; \
 	    if [ $$1 != none ]; then \
 	        awk -v pattern="^($$3)$$" -v gate=$$4 -v out=$$d/devices.txt ' \
 	            $$1 ~ pattern && $$3 == gate { \
@@ -136,7 +137,7 @@ sens: $(HEADER) $(VENV)/installed
 	            } \
 	            /^\.ends/ && n && !done { print "vsens  sens_" gate " " gate " 1m"; done = 1 } \
 	            { print } \
-	            END { print n, area, wl > out }' netlist/$$2.spice > $$d/net/$$2.spice; \
+	            END { print n, area, wl > out }' $(SENSNET)/$$2.spice > $$d/net/$$2.spice; \
 	        grep -q "^vsens  sens_$$4 $$4 1m" $$d/net/$$2.spice || { echo "sens: $$1 not inserted"; exit 1; }; \
 	    fi; \
 	    sed -e 's|^.include ../netlist/reapia.spice|.include $(CURDIR)/$(HEADER)\n.include net/reapia.spice|' \
@@ -173,6 +174,12 @@ layout:
 	@grep -q '^reapia_core: ' build/layout/core.log && [ -s build/layout/reapia_core.gds ] || \
 	    { grep -i -A3 'error' build/layout/core.log | head -n 20; echo "layout: not written"; exit 1; }
 	@grep '^reapia_core: ' build/layout/core.log
+
+# plot of the drawn layers for the README and datasheet: layout/plot.py
+# (KLayout's python module) writes doc/core_layout.png, which is committed
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/reapia_core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

@@ -32,9 +32,11 @@ rg2   g2s  g2 1k
 rtst  tsts test 1k
 rlsel lsls lsel 1k
 
-* sense input, +full scale then -full scale at 0.9 V common mode
-vinp  inps 0 pwl(0 {0.9 + vside} 34u {0.9 + vside} 34.01u {0.9 - vside})
-vinn  inns 0 pwl(0 {0.9 - vside} 34u {0.9 - vside} 34.01u {0.9 + vside})
+* sense input, +full scale then -full scale at the input common mode vicm
+* (a row may set it at either end of the input common-mode range)
+.param vicm = 0.9
+vinp  inps 0 pwl(0 {vicm + vside} 32u {vicm + vside} 32.01u {vicm - vside})
+vinn  inns 0 pwl(0 {vicm - vside} 32u {vicm - vside} 32.01u {vicm + vside})
 rinp  inps inp 1k
 rinn  inns inn 1k
 
@@ -43,14 +45,15 @@ clp   outp 0 2p
 cln   outn 0 2p
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* averaging windows, one a polarity
-vwin  win 0 pwl(0 0 29.999u 0 30u 1 33.999u 1 34u 0 45.999u 0 46u 1 49.999u 1 50u 0)
+* averaging windows, one a polarity, four whole periods each: 26 us after
+* enable, then 10 us after the step (settled to 0.1% in about 9 us at tt)
+vwin  win 0 pwl(0 0 27.999u 0 28u 1 31.999u 1 32u 0 41.999u 0 42u 1 45.999u 1 46u 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn inps inns ens win code
-tran 2n 51u 0 20n
+tran 2n 46.5u 0 20n
 let vod  = v(outp) - v(outn)
 let vid  = v(inps) - v(inns)
 let en   = v(ens)

@@ -27,9 +27,11 @@ rg2   g2s  g2 1k
 rtst  tsts test 1k
 rlsel lsls lsel 1k
 
-* sense input, +15 mV then -15 mV at 0.9 V common mode
-vinp  inps 0 pwl(0 0.9075 72u 0.9075 72.01u 0.8925)
-vinn  inns 0 pwl(0 0.8925 72u 0.8925 72.01u 0.9075)
+* sense input, +15 mV then -15 mV at the input common mode vicm (a row may
+* set it at either end of the input common-mode range)
+.param vicm = 0.9
+vinp  inps 0 pwl(0 {vicm + 0.0075} 68u {vicm + 0.0075} 68.01u {vicm - 0.0075})
+vinn  inns 0 pwl(0 {vicm - 0.0075} 68u {vicm - 0.0075} 68.01u {vicm + 0.0075})
 rinp  inps inp 1k
 rinn  inns inn 1k
 
@@ -39,14 +41,15 @@ cln   outn 0 2p
 
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* averaging windows: 60 us after enable, then after the input step
-vwin  win 0 pwl(0 0 63.999u 0 64u 1 71.999u 1 72u 0 87.999u 0 88u 1 95.999u 1 96u 0)
+* averaging windows: 60 us after enable, then 12 us after the input step
+* (four whole periods each; the step settles to 0.1% in about 9 us at tt)
+vwin  win 0 pwl(0 0 63.999u 0 64u 1 67.999u 1 68u 0 79.999u 0 80u 1 83.999u 1 84u 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn inps inns ens win vdd#branch
-tran 2n 97u 0 20n
+tran 2n 84.5u 0 20n
 let vod   = v(outp) - v(outn)
 let vid   = v(inps) - v(inns)
 let ivdd  = -i(vdd)
