@@ -13,7 +13,7 @@ BASEPYTHON := $(shell command -v python3)
 PYTHON     := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: slot test unit signoff r3 duty sens sampler crossings clean layout layout-plot
+.PHONY: slot test unit signoff r3 duty sens sampler crossings tol clean layout layout-plot
 
 $(VENV)/installed: requirements.txt
 	@[ -n "$(BASEPYTHON)" ] || { echo "python3 is not installed"; exit 1; }
@@ -73,6 +73,42 @@ crossings: $(VENV)/installed
 	$(SIGNOFF) sim crossings/crossings.toml slot pm cmpm startup sleep \
 	    --corner ss_cold_hv,ff_hot_lv,ff_hot_rchigh,ss_cold_rclow \
 	    --out build/crossings -j $(CROSSJOBS) | tee build/crossings_figures.txt
+
+# tolerance check (design review C2): the chop bench (mismatch sample 1 at tt)
+# and the wake bench (ss_cold) as signoff runs them, then each run.sp again at
+# ten times tighter reltol; a figure that moves by a tenth of its row's limit
+# (offset 50 uV, ripple 50 mV, wake-up 60 us) or more fails the target
+TOLDIR ?= build/tol
+# bench:corner:samples:tighter reltol:figure:limit, ...
+TOLCASES := chop:tt:1:1e-4:offset_uv:50 chop:tt:1:1e-4:ripple_mv:50 wake:ss_cold:0:1e-5:t_wake_us:60
+tol: $(VENV)/installed layout
+	@rm -rf $(TOLDIR) && mkdir -p $(TOLDIR)
+	$(SIGNOFF) sim signoff/reapia.toml chop --corner tt --samples 1 --out $(TOLDIR)/chop -j 1 > $(TOLDIR)/chop.log
+	$(SIGNOFF) sim signoff/reapia.toml wake --corner ss_cold --samples 0 --out $(TOLDIR)/wake -j 1 > $(TOLDIR)/wake.log
+	@for b in chop:tt_sample_1:1e-4 wake:ss_cold:1e-5; do \
+	    set -- $$(echo $$b | tr : ' '); run=$(TOLDIR)/$$1/spec/$$1/$$2; tight=$(TOLDIR)/$$1_tight; \
+	    [ -f $$run/run.sp ] || { echo "tol: no run in $$run"; exit 1; }; \
+	    rm -rf $$tight && cp -r $$run $$tight && rm -f $$tight/$$1.txt; \
+	    sed -i -e "s|^\.control|.options reltol=$$3\n.control|" $$tight/run.sp; \
+	    grep -q "^\.options reltol=$$3" $$tight/run.sp || { echo "tol: reltol not set"; exit 1; }; \
+	done
+	@pids=; for b in chop wake; do \
+	    (cd $(TOLDIR)/$${b}_tight && ngspice -b run.sp > run.log 2>&1) & pids="$$pids $$!"; \
+	done; failed=0; for p in $$pids; do wait $$p || failed=1; done; \
+	[ $$failed = 0 ] || { tail -n 20 $(TOLDIR)/*_tight/run.log; echo "tol: ngspice failed"; exit 1; }
+	@for c in $(TOLCASES); do \
+	    set -- $$(echo $$c | tr : ' '); \
+	    run=$$(ls -d $(TOLDIR)/$$1/spec/$$1/$$2*); \
+	    a=$$($(PYTHON) -m reapia.post $$1 --dir $$run | sed -n "s/^$$5 = //p"); \
+	    b=$$($(PYTHON) -m reapia.post $$1 --dir $(TOLDIR)/$${1}_tight | sed -n "s/^$$5 = //p"); \
+	    [ -n "$$a" ] && [ -n "$$b" ] || { echo "tol: no $$5 for $$1"; exit 1; }; \
+	    echo "$$1 $$2 $$5 $$a $$b $$4 $$6"; \
+	done > $(TOLDIR)/figures.txt
+	@awk '{ move = $$5 - $$4; if (move < 0) move = -move; ok = (move < $$7 / 10); bad += !ok; \
+	    printf "%-5s %-8s %-10s %12.4f at the deck, %12.4f at reltol %s, moved %.4f, a tenth of the limit %.1f: %s\n", \
+	        $$1, $$2, $$3, $$4, $$5, $$6, move, $$7 / 10, ok ? "holds" : "FAILS" } \
+	    END { if (NR != 3) { print "tol: " NR " figures, 3 expected"; exit 1 }; exit bad > 0 }' \
+	    $(TOLDIR)/figures.txt > $(TOLDIR)/table.txt; st=$$?; cat $(TOLDIR)/table.txt; exit $$st
 
 # chop-clock duty study (second review, case S1), plain ngspice at tt: the chop
 # bench on a copy of the netlist with 1 mV in series with one OTA input gate,

@@ -42,8 +42,10 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 * offset window at zero input, ripple window at 15 mV
 vwin  win 0 pwl(0 0 29.999u 0 30u 1 33.999u 1 34u 0 45.999u 0 46u 1 47.999u 1 48u 0)
 
-* figure judged at 0.1% or at the offset level, so ten times the default tolerance
-.options reltol=1e-4
+* The offset is judged at the offset level. The default tolerance (reltol 1e-3)
+* stands because a rerun at 1e-4 moves the offset by less than a tenth of its
+* limit (make tol reruns it; its figures are in the README), and only with the
+* 10 ns step limit: at 20 ns one mismatch sample read -17.4 uV against 7.1 uV.
 
 .control
 set wr_singlescale
