@@ -39,9 +39,9 @@ cln   outn 0 2p
 
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* final value window, 64 to 72 us after enable: the wake-up time is read up to
-* its end, so a time up to the 60 us row is seen with periods after it
-vwin  win 0 pwl(0 0 65.999u 0 66u 1 73.999u 1 74u 0)
+* final value window, 60 to 64 us after enable: the wake-up time is read up to
+* its end, so a time up to the 60 us row is seen with whole periods after it
+vwin  win 0 pwl(0 0 61.999u 0 62u 1 65.999u 1 66u 0)
 
 * figure judged at 0.1% or at the offset level, so ten times the default tolerance
 .options reltol=1e-4
@@ -50,7 +50,7 @@ vwin  win 0 pwl(0 0 65.999u 0 66u 1 73.999u 1 74u 0)
 set wr_singlescale
 set wr_vecnames
 save outp outn inps inns ens win
-tran 2n 74.5u 0 20n
+tran 2n 66.5u 0 20n
 let vod = v(outp) - v(outn)
 let vid = v(inps) - v(inns)
 let en  = v(ens)
