@@ -28,8 +28,8 @@ rtst  tsts test 1k
 rlsel lsls lsel 1k
 
 * sense input, zero then 15 mV at 0.9 V common mode
-vinp  inps 0 pwl(0 0.9 34u 0.9 34.01u 0.9075)
-vinn  inns 0 pwl(0 0.9 34u 0.9 34.01u 0.8925)
+vinp  inps 0 pwl(0 0.9 31u 0.9 31.01u 0.9075)
+vinn  inns 0 pwl(0 0.9 31u 0.9 31.01u 0.8925)
 rinp  inps inp 1k
 rinn  inns inn 1k
 
@@ -39,8 +39,10 @@ cln   outn 0 2p
 
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* offset window at zero input, ripple window at 15 mV
-vwin  win 0 pwl(0 0 29.999u 0 30u 1 33.999u 1 34u 0 45.999u 0 46u 1 47.999u 1 48u 0)
+* offset window at zero input, three whole periods from 28 us (two mismatch
+* samples read within 0.6 uV of the average from 30 us), ripple window at
+* 15 mV from 8 us after the step (within 0.3 mV of the ripple 12 us after)
+vwin  win 0 pwl(0 0 27.999u 0 28u 1 30.999u 1 31u 0 38.999u 0 39u 1 40.999u 1 41u 0)
 
 * The offset is judged at the offset level. The default tolerance (reltol 1e-3)
 * stands because a rerun at 1e-4 moves the offset by less than a tenth of its
@@ -51,7 +53,7 @@ vwin  win 0 pwl(0 0 29.999u 0 30u 1 33.999u 1 34u 0 45.999u 0 46u 1 47.999u 1 48
 set wr_singlescale
 set wr_vecnames
 save outp outn inps inns ens win
-tran 2n 49u 0 10n
+tran 2n 41.5u 0 10n
 let vod = v(outp) - v(outn)
 let vid = v(inps) - v(inns)
 let en  = v(ens)

@@ -48,14 +48,16 @@ clp   outp 0 2p
 cln   outn 0 2p
 xdut  vramp 0 inp inn ref clk enr test lsel g0 g1 g2 outp outn reapia
 
-* averaging window for the amplifier on the ramped supply
-vwin  win 0 pwl(0 0 49.999u 0 50u 1 57.999u 1 58u 0)
+* averaging window for the amplifier on the ramped supply, four whole periods
+* after the bias-good release (at tt the output leaves zero at 21 us and is
+* within 0.1% of its final average from 31 us)
+vwin  win 0 pwl(0 0 39.999u 0 40u 1 43.999u 1 44u 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save ens vramp vmie#branch vmir#branch outp outn inps inns win
-tran 2n 59u 0 20n
+tran 2n 44.5u 0 20n
 let en         = v(ens)
 let ibias_en   = i(vmie)
 let ibias_ramp = i(vmir)

@@ -129,3 +129,33 @@ that amplifier, 307 s with it asleep and 338 s (code 0, through `signoff sim`) w
 running, so its matrix costs about four times the bench's time even in sleep. A deck
 cannot leave it out at some codes, because the sign-off run keeps no `.if`. To try:
 the B1 figure at gains 1 and 32 from a deck of its own.
+
+## Benches, tolerances and sign-off time
+
+**Wake-up at ss_cold read 67 us (design review C2).** The first whole run read its
+period averages leaving the 0.1% band long after settling. Cause: the deck ran at the
+default reltol (1e-3, with a 20 ns step limit), whose error is as large as the band.
+Runs of the present deck at ss_cold (schematic, `signoff sim ... wake --corner
+ss_cold`, then its run.sp by hand with the tolerance or step changed) all read 30 us:
+- 1e-4 with 20 ns: latest period average at most 0.019% off the final value after 32 us;
+- 1e-4 with 10 ns: 0.023%;
+- 1e-3 with 10 ns: 0.068%, with a final value 0.27% higher.
+
+Fix: the deck keeps 1e-4, which is the margin against the band. `make tol` reruns it
+at 1e-5.
+
+**Chop offset moved 25 to 29 uV with the step limit.** To save sign-off time, the chop
+deck was tried at the default tolerance with a 20 ns step limit. Two mismatch samples
+at tt (extracted core, input-pair cascodes, runs in build/lead) gave:
+
+| Sample | 1e-3, 20 ns | 1e-3, 10 ns | 1e-4, 20 ns | 1e-4, 10 ns | 1e-5, 10 ns |
+|---|---|---|---|---|---|
+| 1, offset | -17.43 uV | 7.08 uV | 7.31 uV | 7.39 uV | 7.50 uV |
+| 2, offset | 40.40 uV | 11.75 uV | not run | 11.83 uV | not run |
+| 2, ripple | 16.15 mV | 34.02 mV | not run | 33.98 mV | not run |
+
+Cause: at the default tolerance the 20 ns limit lets the steps between chop edges grow
+enough to bias the floating vg charge. Fix: the chop deck keeps its 10 ns limit at the
+default tolerance. The offset then moves by at most 0.31 uV at ten times tighter, and
+`make tol` shows this on each change. The deck costs about a third of its time at 1e-4
+(nominal tt on a loaded machine: 72 s against 214 s of CPU).
