@@ -125,28 +125,79 @@ xn2 y  yb vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2
 xp2 y  yb vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; l 0.25 for sleep leakage
 .ends
 
-* input switch, pfet well on terminal a
-.subckt reapia_capnet_tgin a b on onb vdd vss
-xn a on  b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 ; with the pfet under 300 Ohm at 0.9 V, tt
-xp a onb b a   sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; well on the signal removes body effect at mid-rail
+* bootstrapped switches
+* Each holds its gate at terminal a plus the charge of a boot cap (0.8 vdd),
+* so its on resistance hardly moves from 0 V to vdd on a and does not collapse at
+* 1.62 V and -40 C. All nfets have their body at vss. The pfets share a well nw
+* that two small pfets hold at the higher of vdd and the boot node top: top sits
+* below vdd while on with a near 0 V, because the gate node takes a share of the
+* boot charge, and above it otherwise. So no junction is forward biased for a
+* between 0 V and vdd, except for a few tenths of a volt for a nanosecond at an
+* edge. No two terminals of a device are ever more than vdd apart. Terminal a
+* must be the driven side: the boot cap's bottom plate takes its charge from a
+* at each turn-on.
+* Devices on g, top and h are 0.5 um long so that the boot charge leaks by
+* 0.2 mV/us at ff_hot (the unit selects hold it through a whole slot) and the
+* cells add little to the sleep current.
+
+* CH1 pin and test switch, a on the pin or the ladder tap
+.subckt reapia_capnet_bsin a b on onb vdd vss
+xm   a   g    b    vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; 160 Ohm at 0.9 V, ss_cold, small against the 1 kOhm source
+xcb  top bot  sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3                                            ; 150 fF, 0.8 vdd left after sharing with the gate node
+xpc  top g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges top to vdd while off, has 490 ns
+xpg  g   h    top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; top to gate, sets most of the 5.7 ns turn-on at ss_cold
+xph  h   g    top  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds xpg off while g is low, weaker than xnk
+xna  bot g    a    vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; lifts the boot cap onto a
+xnk  h   on   bot  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; starts xpg at turn-on, overrides xph
+xnh  h   g    bot  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; keeps xpg on when a is near vdd
+xnc  g   vdd  n1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; cascode, the gate rises to vdd above a
+xnd  n1  onb  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; turn-off, beats xpg
+xnb  bot onb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak, so the gate falls before the cap leaves a
+xpw1 nw  g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, weaker than xpw2
+xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to top while top is above vdd, holds it as g falls
 .ends
 
-* unit select switch, static, well at vdd
-.subckt reapia_capnet_tgsel a b on onb vdd vss
-xn a on  b vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 226 Ohm at 0.9 V, tt; static, its charge does not matter
-xp a onb b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; well at vdd, a well on xp would couple xp to an unselected plate
+* unit select switch, a on the plate node x, static while selected
+.subckt reapia_capnet_bssel a b on onb vdd vss
+xm   a   g    b    vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 310 Ohm at 0.9 V, ss_cold, 0.12 ns with the largest unit group
+xcb  top bot  sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8                                            ; 100 fF, 0.8 vdd left after sharing with the gate node
+xpc  top g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges top while unselected, low leakage while selected
+xpg  g   h    top  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; top to gate, static
+xph  h   g    top  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds xpg off while g is low, weaker than xnk
+xna  bot g    a    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; lets the cap follow x at each chop edge
+xnk  h   on   bot  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; starts xpg at turn-on, overrides xph
+xnh  h   g    bot  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; keeps xpg on when a is near vdd
+xnc  g   vdd  n1   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; cascode, the gate rises to vdd above a
+xnd  n1  onb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; turn-off is not timed, least leakage
+xnb  bot onb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak, so the gate falls before the cap leaves a
+xpw1 nw  g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, weaker than xpw2
+xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to top while top is above vdd, holds it as g falls
 .ends
 
-* feedback chopper switch, output swing 0.6 to 1.2 V
-.subckt reapia_capnet_tgfb a b on onb vdd vss
-xn a on  b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; least charge, its injection depends on the output level
-xp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; well at vdd, outputs differ by up to 0.6 V; pole with Cfb above 100 MHz
+* CH2 switch, a on the output
+.subckt reapia_capnet_bsfb a b on onb vdd vss
+xm   a   g    b    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 4 kOhm at 0.9 V, ss_cold, 0.1 ns with Cfb, least charge
+xcb  top bot  sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3                                            ; 40 fF, 0.7 vdd left after sharing, 80 nS load on each output
+xpc  top g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges top to vdd while off
+xpg  g   h    top  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; top to gate
+xph  h   g    top  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds xpg off while g is low, weaker than xnk
+xna  bot g    a    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; lifts the boot cap onto the output
+xnk  h   on   bot  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; starts xpg at turn-on, overrides xph
+xnh  h   g    bot  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; keeps xpg on when a is near vdd
+xnc  g   vdd  n1   vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; cascode, the gate rises to vdd above a
+xnd  n1  onb  vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; turn-off
+xnb  bot onb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak, so the gate falls before the cap leaves a
+xpw1 nw  g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, weaker than xpw2
+xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to top while top is above vdd, holds it as g falls
 .ends
 
-* small mid-rail switch, well on terminal a
+* vg reset switch
+* Both bodies sit on the rails, so vg may move anywhere between them without a
+* forward-biased junction. Only the 16 us reset needs it on, which allows
+* megaohms at ss_cold.
 .subckt reapia_capnet_tgs a b on onb vdd vss
 xn a on  b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; least charge onto vg
-xp a onb b a   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; well on the quiet side, no body effect
+xp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; well at vdd, least charge onto vg
 .ends
 
 * unit cap plate return to vg
@@ -168,20 +219,20 @@ xc top bot sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 ; ten per output make 14 pF
 * one side: unit 0 fixed, units 1 to 5 selectable, 32 Cu in all
 .subckt reapia_capnet_array x vg s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd vss
 xu0   vg x   reapia_capnet_cu
-xs1   x  p1  s1  s1n vdd vss reapia_capnet_tgsel
+xs1   x  p1  s1  s1n vdd vss reapia_capnet_bssel
 xd1   p1 vg  s1n s1  vdd vss reapia_capnet_tgd
 xu1   vg p1  reapia_capnet_cu
-xs2   x  p2  s2  s2n vdd vss reapia_capnet_tgsel
+xs2   x  p2  s2  s2n vdd vss reapia_capnet_bssel
 xd2   p2 vg  s2n s2  vdd vss reapia_capnet_tgd
 xu2a  vg p2  reapia_capnet_cu
 xu2b  vg p2  reapia_capnet_cu
-xs3   x  p3  s3  s3n vdd vss reapia_capnet_tgsel
+xs3   x  p3  s3  s3n vdd vss reapia_capnet_bssel
 xd3   p3 vg  s3n s3  vdd vss reapia_capnet_tgd
 xu3a  vg p3  reapia_capnet_cu
 xu3b  vg p3  reapia_capnet_cu
 xu3c  vg p3  reapia_capnet_cu
 xu3d  vg p3  reapia_capnet_cu
-xs4   x  p4  s4  s4n vdd vss reapia_capnet_tgsel
+xs4   x  p4  s4  s4n vdd vss reapia_capnet_bssel
 xd4   p4 vg  s4n s4  vdd vss reapia_capnet_tgd
 xu4a  vg p4  reapia_capnet_cu
 xu4b  vg p4  reapia_capnet_cu
@@ -191,7 +242,7 @@ xu4e  vg p4  reapia_capnet_cu
 xu4f  vg p4  reapia_capnet_cu
 xu4g  vg p4  reapia_capnet_cu
 xu4h  vg p4  reapia_capnet_cu
-xs5   x  p5  s5  s5n vdd vss reapia_capnet_tgsel
+xs5   x  p5  s5  s5n vdd vss reapia_capnet_bssel
 xd5   p5 vg  s5n s5  vdd vss reapia_capnet_tgd
 xu5a  vg p5  reapia_capnet_cu
 xu5b  vg p5  reapia_capnet_cu
@@ -231,7 +282,7 @@ xc9 out vss reapia_capnet_cc
 xcg1 en    clk   ckgb  vdd vss reapia_capnet_nand2
 xcg2 ckgb  ckg   vdd   vss reapia_capnet_inv
 
-* gain decoder, sel_k = (code >= k)
+* gain decoder, s_k = (code >= k)
 xd1  g0 g1 g2 s1n  vdd vss reapia_capnet_nor3
 xd1b s1n  s1   vdd vss reapia_capnet_inv
 xd2  g1 g2 s2n     vdd vss reapia_capnet_nor2
@@ -296,14 +347,29 @@ xn7  pb   pb1  vdd  vss reapia_capnet_dinv
 xn8  pb1  pbd  vdd  vss reapia_capnet_dinv
 
 * switch control, phase b also on in reset
+* Every bootstrapped switch is held off while arst is high (sleep, bias not yet
+* good), so each boot cap is charged when the reset starts. A switch held on
+* through a long sleep would have lost its boot charge by then.
 xw1  pa   an   vdd vss reapia_capnet_inv
 xw2  pb   rch  bn  vdd vss reapia_capnet_nor2
-xw3  tl   an   kpa vdd vss reapia_capnet_nor2
-xw4  tl   bn   kpb vdd vss reapia_capnet_nor2
-xw5  tln  an   kta vdd vss reapia_capnet_nor2
-xw6  tln  bn   ktb vdd vss reapia_capnet_nor2
-xw7  an   kfa  vdd vss reapia_capnet_inv
-xw8  bn   kfb  vdd vss reapia_capnet_inv
+xw3  tl   an   arst kpa vdd vss reapia_capnet_nor3
+xw4  tl   bn   arst kpb vdd vss reapia_capnet_nor3
+xw5  tln  an   arst kta vdd vss reapia_capnet_nor3
+xw6  tln  bn   arst ktb vdd vss reapia_capnet_nor3
+xw7  an   arst kfa  vdd vss reapia_capnet_nor2
+xw8  bn   arst kfb  vdd vss reapia_capnet_nor2
+
+* unit selects, off while arst is high
+xu1  s1n  arst u1  vdd vss reapia_capnet_nor2
+xu1b u1   u1n  vdd vss reapia_capnet_inv
+xu2  s2n  arst u2  vdd vss reapia_capnet_nor2
+xu2b u2   u2n  vdd vss reapia_capnet_inv
+xu3  s3n  arst u3  vdd vss reapia_capnet_nor2
+xu3b u3   u3n  vdd vss reapia_capnet_inv
+xu4  s4n  arst u4  vdd vss reapia_capnet_nor2
+xu4b u4   u4n  vdd vss reapia_capnet_inv
+xu5  s5n  arst u5  vdd vss reapia_capnet_nor2
+xu5b u5   u5n  vdd vss reapia_capnet_inv
 
 * switch drivers
 xy1  kpa  pina pinan vdd vss reapia_capnet_drv
@@ -323,30 +389,30 @@ xy7  p1d  phi1 phi1n vdd vss reapia_capnet_drv
 xy8  p2d  phi2 phi2n vdd vss reapia_capnet_drv
 
 * CH1 pin pair, straight in phase a, crossed in phase b
-xch1 inp  xp  pina pinan vdd vss reapia_capnet_tgin
-xch2 inn  xn  pina pinan vdd vss reapia_capnet_tgin
-xch3 inp  xn  pinb pinbn vdd vss reapia_capnet_tgin
-xch4 inn  xp  pinb pinbn vdd vss reapia_capnet_tgin
+xch1 inp  xp  pina pinan vdd vss reapia_capnet_bsin
+xch2 inn  xn  pina pinan vdd vss reapia_capnet_bsin
+xch3 inp  xn  pinb pinbn vdd vss reapia_capnet_bsin
+xch4 inn  xp  pinb pinbn vdd vss reapia_capnet_bsin
 
 * CH1 test pair, only while tl
-xch5 vtp  xp  tsta tstan vdd vss reapia_capnet_tgin
-xch6 vtn  xn  tsta tstan vdd vss reapia_capnet_tgin
-xch7 vtp  xn  tstb tstbn vdd vss reapia_capnet_tgin
-xch8 vtn  xp  tstb tstbn vdd vss reapia_capnet_tgin
+xch5 vtp  xp  tsta tstan vdd vss reapia_capnet_bsin
+xch6 vtn  xn  tsta tstan vdd vss reapia_capnet_bsin
+xch7 vtp  xn  tstb tstbn vdd vss reapia_capnet_bsin
+xch8 vtn  xp  tstb tstbn vdd vss reapia_capnet_bsin
 
 * input arrays
-xap  xp vgp s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd vss reapia_capnet_array
-xan  xn vgn s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd vss reapia_capnet_array
+xap  xp vgp u1 u1n u2 u2n u3 u3n u4 u4n u5 u5n vdd vss reapia_capnet_array
+xan  xn vgn u1 u1n u2 u2n u3 u3n u4 u4n u5 u5n vdd vss reapia_capnet_array
 
 * feedback caps, 1 Cu per side
 xfp  vgp fp  reapia_capnet_cu
 xfn  vgn fn  reapia_capnet_cu
 
-* CH2, straight in phase a
-xcf1 fp   outn fba fban vdd vss reapia_capnet_tgfb
-xcf2 fp   outp fbb fbbn vdd vss reapia_capnet_tgfb
-xcf3 fn   outp fba fban vdd vss reapia_capnet_tgfb
-xcf4 fn   outn fbb fbbn vdd vss reapia_capnet_tgfb
+* CH2, straight in phase a, boot cap on the output side
+xcf1 outn fp   fba fban vdd vss reapia_capnet_bsfb
+xcf2 outp fp   fbb fbbn vdd vss reapia_capnet_bsfb
+xcf3 outp fn   fba fban vdd vss reapia_capnet_bsfb
+xcf4 outn fn   fbb fbbn vdd vss reapia_capnet_bsfb
 
 * vg reset switches
 xrp  vcm  vgp  vgr vgrn vdd vss reapia_capnet_tgs
