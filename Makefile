@@ -117,8 +117,8 @@ DUTIES := 49 50 51
 duty: $(HEADER) $(VENV)/installed
 	@rm -rf build/duty && mkdir -p build/duty/net
 	cp netlist/*.spice build/duty/net/
-	sed -i -e 's|^xm1    fa    vgp   tail|xm1    fa    vgpo  tail|' \
-	    -e '/^xm1    fa    vgpo/a vosx   vgpo  vgp   1m' build/duty/net/reapia_ota.spice
+	sed -i -e 's|^xm1    da    vgp   tail|xm1    da    vgpo  tail|' \
+	    -e '/^xm1    da    vgpo/a vosx   vgpo  vgp   1m' build/duty/net/reapia_ota.spice
 	@grep -q '^vosx' build/duty/net/reapia_ota.spice || { echo "duty: OTA offset not inserted"; exit 1; }
 	@for d in $(DUTIES); do \
 	    mkdir -p build/duty/d$$d; cp benches/spiceinit build/duty/d$$d/.spiceinit; \
@@ -153,7 +153,8 @@ SENSCASES := \
 	pmos_cascode:reapia_ota:xm5:vcp:p \
 	nmos_cascode:reapia_ota:xm7:vcn:n \
 	nmos_sinks:reapia_ota:xm9_[0-9]+:ns:n \
-	ch3_switch:reapia_ota:xs1:phi2:p \
+	input_cascode:reapia_ota:xm11:vbc:n \
+	ch3_switch:reapia_ota:xs1:qb:p \
 	cmfb_sense:reapia_cmfb:xma2:vcm:n
 sens: $(HEADER) $(VENV)/installed
 	@rm -rf $(SENSDIR) && mkdir -p $(SENSDIR)

@@ -380,8 +380,8 @@ xy5  kfa  fba  fban  vdd vss reapia_capnet_drv
 xy6  kfb  fbb  fbbn  vdd vss reapia_capnet_drv
 
 * chop phases to the core, rising edges one delay stage after CH1 and CH2
-* The core blanks its output chopper until that edge, so it never integrates
-* the few-ns vg transient while CH1 and CH2 recharge Cin and Cfb.
+* The core's phase latch changes CH3's pair only at that edge, so the output
+* chopper follows CH1 and CH2 by one delay stage (about 5 ns).
 xz1  an   pa1  p1d   vdd vss reapia_capnet_nor2
 xz2  pb   pbn  vdd   vss reapia_capnet_inv
 xz3  pbn  pb1  p2d   vdd vss reapia_capnet_nor2

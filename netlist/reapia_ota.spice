@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * reapia_ota.spice  folded-cascode OTA with output chopper CH3
 * ---------------------------------------------------------------------------
-.subckt reapia_ota vdd vss vgp vgn outp outn phi1 phi2 phi1b phi2b ibo cmfb en enb
+.subckt reapia_ota vdd vss vgp vgn outp outn q qb qc qs ibo cmfb en enb
 
 * bias from ibo, 1.25 uA units
 xmb0   ibo   ibo   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2     l=1.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=4   m=4   ; ibo diode, 4 units
@@ -10,13 +10,16 @@ xmb2   vcn   ibo   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2     l=1.5  ad=0.58   a
 xmb9   ns    ibo   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2     l=1.5  ad=0.58   as=0.58   pd=4.58   ps=4.58                  ; one unit into the sink master
 xmb6   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8 w=2.5   l=1.25 ad=0.725  as=0.725  pd=5.58   ps=5.58                  ; tail master, one unit
 xmb10  ns    ns    vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=6    ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; sink master, one long unit
-xmb4   vcp   nb    vss   vss  sky130_fd_pr__nfet_01v8 w=2.5   l=1.25 ad=0.725  as=0.725  pd=5.58   ps=5.58                  ; one unit out of the vcp stack
+xmb4   vcp   ibo   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2     l=1.5  ad=0.58   as=0.58   pd=4.58   ps=4.58                  ; one unit into the vcp resistor
 
-* cascode gate stacks
+* cascode gates
 xmb5   vcn   vcn   xn    vss  sky130_fd_pr__nfet_01v8 w=3.5   l=1    ad=1.015  as=1.015  pd=7.58   ps=7.58                  ; cascode density at 1.25 uA
 xmb7   xn    vcn   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=7    ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; triode foot, sink vds near 0.34 V
-xmb8   vcp   vcp   xp    vdd  sky130_fd_pr__pfet_01v8 w=7     l=1    ad=2.03   as=2.03   pd=14.58  ps=14.58                 ; cascode density at 1.25 uA
-xmb3   xp    vcp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=2.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; triode foot, source vsd near 0.28 V
+* pmos cascode gate referred to vss, not vdd: the cascode sources sit near 1.4 V
+* for the 1.2 V full-scale output, and supply above 1.62 V goes to the pmos sources,
+* whose output conductance times the cascodes' Vt difference is their offset share.
+* One bias unit into res_high_po gives a PTAT drop, as the cascode's 4 kT/q needs.
+xrcp   vcp   vss   vss        sky130_fd_pr__res_high_po_0p35 l=250                                                      ; vcp 0.28 V at tt, source vsd 0.19 V at ss_cold to 0.49 V at ff_hot
 
 * input pair
 xm1    da    vgp   tail  vss  sky130_fd_pr__nfet_01v8 w=120   l=0.6  ad=34.8   as=34.8   pd=240.6  ps=240.6                 ; 72 um2 for offset, weak inversion for gm
@@ -99,11 +102,11 @@ xm4_30 fb    cmfb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2     l=1.5  ad=0.58   a
 xm4_31 fb    cmfb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2     l=1.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; unit 31 of 32, separate mismatch draw
 xm4_32 fb    cmfb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2     l=1.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; unit 32 of 32, separate mismatch draw
 
-* top ch3, gated by the other phase: both pairs on in the gap
-xs1    ca    phi2  fa    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                  ; straight, 5 mV drop
-xs2    cb    phi2  fb    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                  ; straight, 5 mV drop
-xs3    cb    phi1  fa    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                  ; crossed, 5 mV drop
-xs4    ca    phi1  fb    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                  ; crossed, 5 mV drop
+* top ch3, one pair at a time from the core's phase latch
+xs1    ca    qb    fa    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                  ; straight, 5 mV drop
+xs2    cb    qb    fb    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                  ; straight, 5 mV drop
+xs3    cb    q     fa    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                  ; crossed, 5 mV drop
+xs4    ca    q     fb    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58                  ; crossed, 5 mV drop
 
 * pmos cascodes
 xm5    outn  vcp   ca    vdd  sky130_fd_pr__pfet_01v8 w=33    l=1    ad=9.57   as=9.57   pd=66.58  ps=66.58                 ; weak inversion at 6 uA, small vdsat
@@ -113,11 +116,11 @@ xm6    outp  vcp   cb    vdd  sky130_fd_pr__pfet_01v8 w=33    l=1    ad=9.57   a
 xm7    outn  vcn   ga    vss  sky130_fd_pr__nfet_01v8 w=17    l=1    ad=4.93   as=4.93   pd=34.58  ps=34.58                 ; weak inversion at 6 uA, small vdsat
 xm8    outp  vcn   gb    vss  sky130_fd_pr__nfet_01v8 w=17    l=1    ad=4.93   as=4.93   pd=34.58  ps=34.58                 ; weak inversion at 6 uA, small vdsat
 
-* bottom ch3, gated by the other phase inverted
-xs5    ga    phi2b sa    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; straight, 3 mV drop
-xs6    gb    phi2b sb    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; straight, 3 mV drop
-xs7    gb    phi1b sa    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; crossed, 3 mV drop
-xs8    ga    phi1b sb    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; crossed, 3 mV drop
+* bottom ch3, the same latch inverted
+xs5    ga    qs    sa    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; straight, 3 mV drop
+xs6    gb    qs    sb    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; straight, 3 mV drop
+xs7    gb    qc    sa    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; crossed, 3 mV drop
+xs8    ga    qc    sb    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; crossed, 3 mV drop
 
 * nmos sinks
 xm9_1  sa    ns    vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=6    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; unit 1 of 5, 6 uA, long for low gm and noise
@@ -132,8 +135,7 @@ xm10_4 sb    ns    vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=6    ad=0.29   a
 xm10_5 sb    ns    vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=6    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; unit 5 of 5, separate mismatch draw
 
 * power-down
-xe1    ibo   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
-xe2    vcp   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
+xe1    ibo   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only, xrcp then pulls vcp to vss
 xe3    nb    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
 xe4    vcn   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
 xe7    ns    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
