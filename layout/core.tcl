@@ -42,15 +42,15 @@ dev pcB  p 33    1    4  outp  vcp   cb    ;# xm6: 4 fingers of 8.25
 dev ncA  n 17    1    4  outn  vcn   ga    ;# xm7: 4 fingers of 4.25
 dev ncB  n 17    1    4  outp  vcn   gb    ;# xm8: 4 fingers of 4.25
 # ota: output chopper ch3
-dev s1   p 4     0.15 1  ca    phi2  fa    ;# xs1: top, straight
-dev s2   p 4     0.15 1  cb    phi2  fb    ;# xs2: top, straight
-dev s3   p 4     0.15 1  cb    phi1  fa    ;# xs3: top, crossed
-dev s4   p 4     0.15 1  ca    phi1  fb    ;# xs4: top, crossed
-dev s5   n 1     0.15 1  ga    phi2b sa    ;# xs5: bottom, straight
-dev s6   n 1     0.15 1  gb    phi2b sb    ;# xs6: bottom, straight
-dev s7   n 1     0.15 1  gb    phi1b sa    ;# xs7: bottom, crossed
-dev s8   n 1     0.15 1  ga    phi1b sb    ;# xs8: bottom, crossed
-# ota: bias from ibo and cascode gate stacks
+dev s1   p 4     0.15 1  ca    qb    fa    ;# xs1: top, straight
+dev s2   p 4     0.15 1  cb    qb    fb    ;# xs2: top, straight
+dev s3   p 4     0.15 1  cb    q     fa    ;# xs3: top, crossed
+dev s4   p 4     0.15 1  ca    q     fb    ;# xs4: top, crossed
+dev s5   n 1     0.15 1  ga    qs    sa    ;# xs5: bottom, straight
+dev s6   n 1     0.15 1  gb    qs    sb    ;# xs6: bottom, straight
+dev s7   n 1     0.15 1  gb    qc    sa    ;# xs7: bottom, crossed
+dev s8   n 1     0.15 1  ga    qc    sb    ;# xs8: bottom, crossed
+# ota: bias from ibo and cascode gates
 dev pb0  p 8     1.5  4  ibo   ibo   vdd   ;# xmb0: ibo diode, 4 units 2/1.5
 dev pb1  p 2     1.5  1  nb    ibo   vdd   ;# xmb1: one unit into the nmos master
 dev pb2  p 2     1.5  1  vcn   ibo   vdd   ;# xmb2: one unit into the vcn stack
@@ -58,14 +58,11 @@ dev pb9  p 2     1.5  1  ns    ibo   vdd   ;# xmb9: one unit into the sink maste
 dev pb11 p 2     1.5  1  vbc   ibo   vdd   ;# xmb11: one unit into the level-shift diode
 dev nb12 n 0.42  4    1  vbc   vbc   tail  ;# xmb12: level-shift diode onto the tail
 dev nb6  n 2.5   1.25 1  nb    nb    vss   ;# xmb6: tail master, one unit
-dev nb4  n 2.5   1.25 1  vcp   nb    vss   ;# xmb4: one unit out of the vcp stack
+dev pb4  p 2     1.5  1  vcp   ibo   vdd   ;# xmb4: one unit into the vcp resistor
 dev nb5  n 3.5   1    1  vcn   vcn   xn    ;# xmb5: vcn cascode device
 dev nb7  n 0.42  7    1  xn    vcn   vss   ;# xmb7: vcn triode foot
-dev pb8  p 7     1    1  vcp   vcp   xp    ;# xmb8: vcp cascode device
-dev pb3  p 0.42  2.5  1  xp    vcp   vdd   ;# xmb3: vcp triode foot
 # ota: power-down clamps
 dev e1   p 0.42  0.5  1  ibo   en    vdd   ;# xe1: gate clamp
-dev e2   p 0.42  0.5  1  vcp   en    vdd   ;# xe2: gate clamp
 dev e3   n 0.42  0.5  1  nb    enb   vss   ;# xe3: gate clamp
 dev e4   n 0.42  0.5  1  vcn   enb   vss   ;# xe4: gate clamp
 dev e7   n 0.42  0.5  1  ns    enb   vss   ;# xe7: gate clamp
@@ -75,10 +72,19 @@ dev e6   n 1     0.5  1  outn  enb   vss   ;# xe6: output pull-down
 # core: local inverters
 dev i1   n 0.42  0.5  1  enb   en    vss   ;# xi1
 dev i2   p 0.84  0.5  1  enb   en    vdd   ;# xi2
-dev i3   n 0.42  0.5  1  phi1b phi1  vss   ;# xi3
-dev i4   p 0.84  0.5  1  phi1b phi1  vdd   ;# xi4
-dev i5   n 0.42  0.5  1  phi2b phi2  vss   ;# xi5
-dev i6   p 0.84  0.5  1  phi2b phi2  vdd   ;# xi6
+# core: ch3 phase latch, set by phi1 and reset by phi2, and its inverters
+dev l1   n 0.42  0.5  1  q     phi2  vss   ;# xl1: reset
+dev l2   n 0.42  0.5  1  q     qb    vss   ;# xl2: hold
+dev l3   p 1.68  0.5  1  ql    phi2  vdd   ;# xl3: series pair
+dev l4   p 1.68  0.5  1  q     qb    ql    ;# xl4: series pair
+dev l5   n 0.42  0.5  1  qb    phi1  vss   ;# xl5: set
+dev l6   n 0.42  0.5  1  qb    q     vss   ;# xl6: hold
+dev l7   p 1.68  0.5  1  qbl   phi1  vdd   ;# xl7: series pair
+dev l8   p 1.68  0.5  1  qb    q     qbl   ;# xl8: series pair
+dev i3   n 0.42  0.5  1  qc    q     vss   ;# xi3: qc from q
+dev i4   p 0.84  0.5  1  qc    q     vdd   ;# xi4
+dev i5   n 0.42  0.5  1  qs    qb    vss   ;# xi5: qs from qb
+dev i6   p 0.84  0.5  1  qs    qb    vdd   ;# xi6
 # cmfb
 dev pc0  p 8     1.5  4  ibc   ibc   vdd   ;# xmc0: ibc diode, 4 units 2/1.5
 dev pc1  p 2     1.5  1  nc    ibc   vdd   ;# xmc1: one unit into the tail master
@@ -99,6 +105,7 @@ res ra1  0.35  50  3  sa1  ra              ;# xra1: 150 um as 3 straight segment
 res ra2  0.35  50  3  ra   sa2             ;# xra2: 150 um as 3 straight segments
 res rb1  0.35  50  3  sb1  rb              ;# xrb1: 150 um as 3 straight segments
 res rb2  0.35  50  3  rb   sb2             ;# xrb2: 150 um as 3 straight segments
+res rcp  0.35  50  5  vcp  vss             ;# xrcp: 250 um as 5 straight segments
 
 # ports of reapia_core in the schematic's order
 set PORTS {vdd vss vgp vgn outp outn vcm phi1 phi2 ibo ibc en}
@@ -107,8 +114,8 @@ set QUIET {vgp vgn}
 # pairs whose metal2 tracks lie between two rail tracks
 set SHIELDED {{vgp vgn} {fa fb} {da db}}
 # nets drawn as mirror pairs (metal3 columns placed symmetrically)
-set PAIRS {{vgp vgn} {da db} {fa fb} {ca cb} {outn outp} {ga gb} {sa sb} {phi1 phi2}
-           {phi1b phi2b} {sa1 sb1} {sa2 sb2} {ra rb}}
+set PAIRS {{vgp vgn} {da db} {fa fb} {ca cb} {outn outp} {ga gb} {sa sb} {phi2 phi1}
+           {q qb} {qc qs} {ql qbl} {sa1 sb1} {sa2 sb2} {ra rb}}
 
 # ---- floorplan: rows, bottom to top, in two stacks --------------------------
 # row STACK NAME PATTERN
@@ -119,13 +126,13 @@ set ROWS {}
 proc row {stack name pattern} { lappend ::ROWS [list $stack $name $pattern] }
 
 # left stack: the signal path
-row L sink1  {t dv | skA | skB | skB | skA | dv t}   ;# 3x4 grid, centroids equal
+row L sink1  {t dv | skA | skB t skB | skA | dv t}   ;# 3x4 grid, centroids equal; middle tap (LU.2)
 row L sink2  {t dv | skA | sk0 | skB | dv  | dv t}
 row L sink3  {t dv | skB | skA | skB | skA | dv t}
-row L ch3n   {t d s5 s8 d | d s6 s7 d t}              ;# mirrored halves
+row L ch3n   {t i3 l2 l1 t d s5 s8 d | d s6 s7 d t l5 l6 i5 t}  ;# mirrored halves, latch q side left, qb side right
 row L ncas   {t d ncA*2 ncB*4 ncA*2 d t}              ;# ABBA
 row L pcas   {t d pcA*2 pcB*4 pcA*2 d t}              ;# ABBA
-row L ch3p   {t d s1 s4 d | d s2 s3 d t}              ;# mirrored halves
+row L ch3p   {t i4 l3 l4 t d s1 s4 d | d s2 s3 d t l8 l7 i6 t}  ;# mirrored halves, as ch3n
 row L src1   {t d psA*2 psB*4 psA*2 d t d psA*2 psB*4 psA*2 d t}  ;# ABBA ABBA
 row L src2   {t d psB*2 psA*4 psB*2 d t d psB*2 psA*4 psB*2 d t}  ;# BAAB BAAB
 row L src3   {t d psB*2 psA*4 psB*2 d t d psB*2 psA*4 psB*2 d t}
@@ -136,12 +143,12 @@ row L in1    {t d inA*2 inB*4 inA*4 inB*4 inA*4 inB*4 inA*2 d t}  ;# ABBA x3
 row L in2    {t d inB*2 inA*4 inB*4 inA*4 inB*4 inA*4 inB*2 d t}  ;# BAAB x3
 row L icas   {t d icA*2 icB*4 icA*4 icB*4 icA*2 d t}              ;# ABBA x2
 # right stack: cmfb and bias, beside the signal path
-row R nbias  {t ma3 ma4 mb3 mb4 nc2 nb6 nb4 t}
-row R nsmall {t e3 e4 e7 e8 i1 i3 i5 ce3 nb7 | nb5 | nb12 | e5 e6 t}
+row R nbias  {t ma3 ma4 mb3 mb4 nc2 nb6 t}
+row R nsmall {t e3 e4 e7 e8 i1 ce3 nb7 | nb5 | nb12 | e5 e6 t}
 row R sense  {t ma2*4 ma1*8 mb1*8 ma2*4 | mb2*8 t}
-row R res    {t ra1 rb1 ra1 rb1 ra1 rb1 ra2 rb2 ra2 rb2 ra2 rb2 t}
-row R psmall {t e1 e2 ce1 ce2 pb3 | pb8 | i2 i4 i6 t}
-row R pbias  {t pb1 pb0*4 pb2 | pb9 pb11 t pc0*4 pc1 | md*2 t}
+row R res    {t ra1 rb1 ra1 rb1 ra1 rb1 ra2 rb2 ra2 rb2 ra2 rb2 rcp*5 t}
+row R psmall {t e1 ce1 ce2 | i2 t}
+row R pbias  {t pb1 pb0*4 pb2 | pb9 pb11 pb4 t pc0*4 pc1 | md*2 t}
 
 # ---- drawing rules (um) ------------------------------------------------------
 set GRID   0.005
