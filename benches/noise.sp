@@ -27,18 +27,6 @@ vvgrn vgrn  0 {vdd}
 vph1  phi1  0 {vdd}
 vph2  phi2  0 0
 
-* code 5: every unit on the input
-vs1   s1  0 {vdd}
-vs1n  s1n 0 0
-vs2   s2  0 {vdd}
-vs2n  s2n 0 0
-vs3   s3  0 {vdd}
-vs3n  s3n 0 0
-vs4   s4  0 {vdd}
-vs4n  s4n 0 0
-vs5   s5  0 {vdd}
-vs5n  s5n 0 0
-
 * sense input at 0.9 V through 1 kOhm a side
 vsig  inps 0 dc 0.9 ac 1
 vinn  inns 0 0.9
@@ -50,21 +38,78 @@ xbias vdd 0 en ibo ibc bgood reapia_bias
 xlad  vdd 0 ref en vtp vtn vcm reapia_ladder
 xcore vdd 0 vgp vgn outp outn vcm phi1 phi2 ibo ibc en reapia_core
 
+* A bootstrapped switch held on, as its cell holds it while enabled: the cell's
+* main nfet with its gate a boot charge of 0.8 vdd above terminal a. A held cell
+* has no defined dc state (its boot capacitor floats), so small-signal benches
+* use this stand-in for the switches that are on; switches that are off are the
+* cells themselves, whose off state is set by their gates.
+.subckt bench_bs_on a b vdd vss w=1
+xm  a  g  b  vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29 * w} as={0.29 * w} pd={2 * w + 0.58} ps={2 * w + 0.58}
+eg  g  a  vdd vss 0.8
+.ends
+
+* code 5: the input array with every unit selected, as capnet's array holds it,
+* with the held-on stand-in for each select switch; unselected-plate returns off
+.subckt bench_array5 x vg vdd vss
+xu0   vg x   reapia_capnet_cu
+xs1   x  p1  vdd vss bench_bs_on w=4
+xd1   p1 vg  vss vdd vdd vss reapia_capnet_tgd
+xu1_1  vg p1  reapia_capnet_cu
+xs2   x  p2  vdd vss bench_bs_on w=4
+xd2   p2 vg  vss vdd vdd vss reapia_capnet_tgd
+xu2_1  vg p2  reapia_capnet_cu
+xu2_2  vg p2  reapia_capnet_cu
+xs3   x  p3  vdd vss bench_bs_on w=4
+xd3   p3 vg  vss vdd vdd vss reapia_capnet_tgd
+xu3_1  vg p3  reapia_capnet_cu
+xu3_2  vg p3  reapia_capnet_cu
+xu3_3  vg p3  reapia_capnet_cu
+xu3_4  vg p3  reapia_capnet_cu
+xs4   x  p4  vdd vss bench_bs_on w=4
+xd4   p4 vg  vss vdd vdd vss reapia_capnet_tgd
+xu4_1  vg p4  reapia_capnet_cu
+xu4_2  vg p4  reapia_capnet_cu
+xu4_3  vg p4  reapia_capnet_cu
+xu4_4  vg p4  reapia_capnet_cu
+xu4_5  vg p4  reapia_capnet_cu
+xu4_6  vg p4  reapia_capnet_cu
+xu4_7  vg p4  reapia_capnet_cu
+xu4_8  vg p4  reapia_capnet_cu
+xs5   x  p5  vdd vss bench_bs_on w=4
+xd5   p5 vg  vss vdd vdd vss reapia_capnet_tgd
+xu5_1  vg p5  reapia_capnet_cu
+xu5_2  vg p5  reapia_capnet_cu
+xu5_3  vg p5  reapia_capnet_cu
+xu5_4  vg p5  reapia_capnet_cu
+xu5_5  vg p5  reapia_capnet_cu
+xu5_6  vg p5  reapia_capnet_cu
+xu5_7  vg p5  reapia_capnet_cu
+xu5_8  vg p5  reapia_capnet_cu
+xu5_9  vg p5  reapia_capnet_cu
+xu5_10 vg p5  reapia_capnet_cu
+xu5_11 vg p5  reapia_capnet_cu
+xu5_12 vg p5  reapia_capnet_cu
+xu5_13 vg p5  reapia_capnet_cu
+xu5_14 vg p5  reapia_capnet_cu
+xu5_15 vg p5  reapia_capnet_cu
+xu5_16 vg p5  reapia_capnet_cu
+.ends
+
 * capnet's analog path: CH1, arrays, Cfb, CH2, vg reset, compensation
-xch1  inp  xp   pina pinan vdd 0 reapia_capnet_tgin
-xch2  inn  xn   pina pinan vdd 0 reapia_capnet_tgin
-xch3  inp  xn   pinb pinbn vdd 0 reapia_capnet_tgin
-xch4  inn  xp   pinb pinbn vdd 0 reapia_capnet_tgin
-xch5  vtp  xp   tsta tstan vdd 0 reapia_capnet_tgin
-xch6  vtn  xn   tsta tstan vdd 0 reapia_capnet_tgin
-xap   xp  vgp  s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd 0 reapia_capnet_array
-xan   xn  vgn  s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd 0 reapia_capnet_array
+xch1  inp  xp   vdd 0 bench_bs_on w=8
+xch2  inn  xn   vdd 0 bench_bs_on w=8
+xch3  inp  xn   pinb pinbn vdd 0 reapia_capnet_bsin
+xch4  inn  xp   pinb pinbn vdd 0 reapia_capnet_bsin
+xch5  vtp  xp   tsta tstan vdd 0 reapia_capnet_bsin
+xch6  vtn  xn   tsta tstan vdd 0 reapia_capnet_bsin
+xap   xp  vgp  vdd 0 bench_array5
+xan   xn  vgn  vdd 0 bench_array5
 xfp   vgp fp   reapia_capnet_cu
 xfn   vgn fn   reapia_capnet_cu
-xcf1  fp  outn fba fban vdd 0 reapia_capnet_tgfb
-xcf2  fp  outp fbb fbbn vdd 0 reapia_capnet_tgfb
-xcf3  fn  outp fba fban vdd 0 reapia_capnet_tgfb
-xcf4  fn  outn fbb fbbn vdd 0 reapia_capnet_tgfb
+xcf1  outn fp  vdd 0 bench_bs_on w=1
+xcf2  outp fp  fbb fbbn vdd 0 reapia_capnet_bsfb
+xcf3  outp fn  vdd 0 bench_bs_on w=1
+xcf4  outn fn  fbb fbbn vdd 0 reapia_capnet_bsfb
 xrp   vcm vgp  vgr vgrn vdd 0 reapia_capnet_tgs
 xrn   vcm vgn  vgr vgrn vdd 0 reapia_capnet_tgs
 xop   outp 0 reapia_capnet_cbank
@@ -75,11 +120,8 @@ xon   outn 0 reapia_capnet_cbank
 rdcp  vgp vcm 1g
 rdcn  vgn vcm 1g
 
-* routing estimates of the top level and the sampling load
-cwvgp vgp  0 15f
-cwvgn vgn  0 15f
-cwop  outp 0 40f
-cwon  outn 0 40f
+* sampling load (the drawn core's extracted capacitance replaces the wire
+* estimates these nets carried)
 clp   outp 0 2p
 cln   outn 0 2p
 

@@ -50,21 +50,31 @@ xbias vdd 0 en ibo ibc bgood reapia_bias
 xlad  vdd 0 ref en vtp vtn vcm reapia_ladder
 xcore vdd 0 gpc gnc outp outn vcm phi1 phi2 ibo ibc en reapia_core
 
+* A bootstrapped switch held on, as its cell holds it while enabled: the cell's
+* main nfet with its gate a boot charge of 0.8 vdd above terminal a. A held cell
+* has no defined dc state (its boot capacitor floats), so small-signal benches
+* use this stand-in for the switches that are on; switches that are off are the
+* cells themselves, whose off state is set by their gates.
+.subckt bench_bs_on a b vdd vss w=1
+xm  a  g  b  vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29 * w} as={0.29 * w} pd={2 * w + 0.58} ps={2 * w + 0.58}
+eg  g  a  vdd vss 0.8
+.ends
+
 * capnet's analog path: CH1, arrays, Cfb, CH2, vg reset, compensation
-xch1  inp  xp   pina pinan vdd 0 reapia_capnet_tgin
-xch2  inn  xn   pina pinan vdd 0 reapia_capnet_tgin
-xch3  inp  xn   pinb pinbn vdd 0 reapia_capnet_tgin
-xch4  inn  xp   pinb pinbn vdd 0 reapia_capnet_tgin
-xch5  vtp  xp   tsta tstan vdd 0 reapia_capnet_tgin
-xch6  vtn  xn   tsta tstan vdd 0 reapia_capnet_tgin
+xch1  inp  xp   vdd 0 bench_bs_on w=8
+xch2  inn  xn   vdd 0 bench_bs_on w=8
+xch3  inp  xn   pinb pinbn vdd 0 reapia_capnet_bsin
+xch4  inn  xp   pinb pinbn vdd 0 reapia_capnet_bsin
+xch5  vtp  xp   tsta tstan vdd 0 reapia_capnet_bsin
+xch6  vtn  xn   tsta tstan vdd 0 reapia_capnet_bsin
 xap   xp  gpn  s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd 0 reapia_capnet_array
 xan   xn  gnn  s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd 0 reapia_capnet_array
 xfp   gpn fp   reapia_capnet_cu
 xfn   gnn fn   reapia_capnet_cu
-xcf1  fp  outn fba fban vdd 0 reapia_capnet_tgfb
-xcf2  fp  outp fbb fbbn vdd 0 reapia_capnet_tgfb
-xcf3  fn  outp fba fban vdd 0 reapia_capnet_tgfb
-xcf4  fn  outn fbb fbbn vdd 0 reapia_capnet_tgfb
+xcf1  outn fp  vdd 0 bench_bs_on w=1
+xcf2  outp fp  fbb fbbn vdd 0 reapia_capnet_bsfb
+xcf3  outp fn  vdd 0 bench_bs_on w=1
+xcf4  outn fn  fbb fbbn vdd 0 reapia_capnet_bsfb
 xrp   vcm gpn  vgr vgrn vdd 0 reapia_capnet_tgs
 xrn   vcm gnn  vgr vgrn vdd 0 reapia_capnet_tgs
 xop   outp 0 reapia_capnet_cbank
@@ -84,11 +94,8 @@ iin   0 gnc dc 0 ac {-0.5 * iac}
 rdcp  gpc vcm 1g
 rdcn  gnc vcm 1g
 
-* routing estimates of the top level and the sampling load
-cwvgp gpc  0 15f
-cwvgn gnc  0 15f
-cwop  outp 0 40f
-cwon  outn 0 40f
+* sampling load (the drawn core's extracted capacitance replaces the wire
+* estimates these nets carried)
 clp   outp 0 2p
 cln   outn 0 2p
 
