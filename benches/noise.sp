@@ -106,10 +106,10 @@ xap   xp  vgp  vdd 0 bench_array5
 xan   xn  vgn  vdd 0 bench_array5
 xfp   vgp fp   reapia_capnet_cu
 xfn   vgn fn   reapia_capnet_cu
-xcf1  outn fp  vdd 0 bench_bs_on w=1
-xcf2  outp fp  fbb fbbn vdd 0 reapia_capnet_bsfb
-xcf3  outp fn  vdd 0 bench_bs_on w=1
-xcf4  outn fn  fbb fbbn vdd 0 reapia_capnet_bsfb
+xcf1  outn fp  fba fban vdd 0 reapia_capnet_tgfb
+xcf2  outp fp  fbb fbbn vdd 0 reapia_capnet_tgfb
+xcf3  outp fn  fba fban vdd 0 reapia_capnet_tgfb
+xcf4  outn fn  fbb fbbn vdd 0 reapia_capnet_tgfb
 xrp   vcm vgp  vgr vgrn vdd 0 reapia_capnet_tgs
 xrn   vcm vgn  vgr vgrn vdd 0 reapia_capnet_tgs
 xop   outp 0 reapia_capnet_cbank

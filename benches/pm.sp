@@ -71,10 +71,10 @@ xap   xp  gpn  s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd 0 reapia_capnet_array
 xan   xn  gnn  s1 s1n s2 s2n s3 s3n s4 s4n s5 s5n vdd 0 reapia_capnet_array
 xfp   gpn fp   reapia_capnet_cu
 xfn   gnn fn   reapia_capnet_cu
-xcf1  outn fp  vdd 0 bench_bs_on w=1
-xcf2  outp fp  fbb fbbn vdd 0 reapia_capnet_bsfb
-xcf3  outp fn  vdd 0 bench_bs_on w=1
-xcf4  outn fn  fbb fbbn vdd 0 reapia_capnet_bsfb
+xcf1  outn fp  fba fban vdd 0 reapia_capnet_tgfb
+xcf2  outp fp  fbb fbbn vdd 0 reapia_capnet_tgfb
+xcf3  outp fn  fba fban vdd 0 reapia_capnet_tgfb
+xcf4  outn fn  fbb fbbn vdd 0 reapia_capnet_tgfb
 xrp   vcm gpn  vgr vgrn vdd 0 reapia_capnet_tgs
 xrn   vcm gnn  vgr vgrn vdd 0 reapia_capnet_tgs
 xop   outp 0 reapia_capnet_cbank

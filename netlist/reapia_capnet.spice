@@ -174,21 +174,15 @@ xpw1 nw  g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218
 xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to top while top is above vdd, holds it as g falls
 .ends
 
-* CH2 switch, a on the output
-.subckt reapia_capnet_bsfb a b on onb vdd vss
-xm   a   g    b    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 4 kOhm at 0.9 V, ss_cold, 0.1 ns with Cfb, least charge
-xcb  top bot  sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3                                            ; 40 fF, 0.7 vdd left after sharing, 80 nS load on each output
-xpc  top g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges top to vdd while off
-xpg  g   h    top  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; top to gate
-xph  h   g    top  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds xpg off while g is low, weaker than xnk
-xna  bot g    a    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; lifts the boot cap onto the output
-xnk  h   on   bot  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; starts xpg at turn-on, overrides xph
-xnh  h   g    bot  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; keeps xpg on when a is near vdd
-xnc  g   vdd  n1   vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; cascode, the gate rises to vdd above a
-xnd  n1  onb  vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; turn-off
-xnb  bot onb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak, so the gate falls before the cap leaves a
-xpw1 nw  g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, weaker than xpw2
-xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to top while top is above vdd, holds it as g falls
+* CH2 switch, a on the output, a low-Vt transmission gate
+* The outputs swing 0.6 to 1.2 V, so a bootstrap would have to start with its
+* input above vdd - Vt: a bootstrapped CH2 failed to turn on at 1.2 V out at
+* ss and -40 C (with the caps low, no feedback at all). Low-Vt devices keep the
+* gate under 6.5 kOhm over that swing at ss_cold (0.26 ns with Cfb and the plate),
+* with nothing to start.
+.subckt reapia_capnet_tgfb a b on onb vdd vss
+xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6.4 kOhm worst at 0.85 V, ss_cold, with xp; 0.7 kOhm ff_hot
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt pfet at its least length, carries the upper half of the swing
 .ends
 
 * vg reset switch
@@ -408,11 +402,11 @@ xan  xn vgn u1 u1n u2 u2n u3 u3n u4 u4n u5 u5n vdd vss reapia_capnet_array
 xfp  vgp fp  reapia_capnet_cu
 xfn  vgn fn  reapia_capnet_cu
 
-* CH2, straight in phase a, boot cap on the output side
-xcf1 outn fp   fba fban vdd vss reapia_capnet_bsfb
-xcf2 outp fp   fbb fbbn vdd vss reapia_capnet_bsfb
-xcf3 outp fn   fba fban vdd vss reapia_capnet_bsfb
-xcf4 outn fn   fbb fbbn vdd vss reapia_capnet_bsfb
+* CH2, straight in phase a
+xcf1 outn fp   fba fban vdd vss reapia_capnet_tgfb
+xcf2 outp fp   fbb fbbn vdd vss reapia_capnet_tgfb
+xcf3 outp fn   fba fban vdd vss reapia_capnet_tgfb
+xcf4 outn fn   fbb fbbn vdd vss reapia_capnet_tgfb
 
 * vg reset switches
 xrp  vcm  vgp  vgr vgrn vdd vss reapia_capnet_tgs
