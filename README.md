@@ -10,7 +10,11 @@ No pseudo-resistor or DC servo biases the OTA inputs. The input nodes (vg) are r
 to the common mode while enable rises, with the input and feedback choppers neutral,
 and then float for the slot. The output chopper CH3 sits at the sources of both
 cascode pairs of the folded-cascode OTA, so the input pair and both current-source
-pairs are chopped and only the cascodes are not.
+pairs are chopped and only the cascodes are not. Three measures keep the cascodes'
+mismatch out of the offset: NMOS cascodes on the input pair's drains, a phase latch
+that moves CH3 from one pair to the other at a single edge, and a PMOS cascode gate
+referred to vss. The input chopper and the unit selects are bootstrapped NMOS
+switches; the feedback chopper is a low-Vt transmission gate.
 
 ## 1. Block diagram
 
@@ -22,7 +26,7 @@ pairs are chopped and only the cascodes are not.
                unit k on when code >= k        ^ reset      ^             CMFB <------+--> outn
                vg reset to vcm ----------------+            |                         |   2 pF
                Cfb <-- CH2 <----------------------------------------------------------+   each
- clk --[gate en]--> non-overlap --> CH1, CH2 (phi a/b), CH3 (phi1/phi2, lagging)
+ clk --[gate en]--> non-overlap --> CH1, CH2 (phi a/b), phi1/phi2 (lagging) --> CH3 latch
  g2 g1 g0 --> decoder; en, bgood, code or (test AND lsel) change --> reset timer (16 cycles)
  en --> reapia_bias (constant gm, start-up, bias-good) --> ibo, ibc to the core, bgood to capnet
 ```
@@ -34,7 +38,7 @@ The top level `reapia` in `netlist/reapia.spice` has these ports.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | differential sense voltage, through 1 kOhm a side |
+| inp, inn | input | differential sense voltage, through 1 kOhm a side; input common mode 0.3 to 1.1 V |
 | ref | input | 1.2 V reference for the ladder |
 | clk | input | 1 MHz chop clock |
 | en | input | enable; low is sleep |
@@ -45,8 +49,19 @@ The top level `reapia` in `netlist/reapia.spice` has these ports.
 The blocks are one subcircuit a file in `netlist/`: `reapia_capnet` (choppers CH1
 and CH2, the Cin array, Cfb, vg reset, output compensation and all their logic as
 transistors), `reapia_core` (wrapping `reapia_ota` and `reapia_cmfb`), `reapia_bias`
-and `reapia_ladder`. Every device is a kit nfet_01v8, pfet_01v8, cap_mim_m3_1 or
-res_high_po; plain capacitors in the netlists are estimated wire loads.
+and `reapia_ladder`. Every device is a kit nfet_01v8, pfet_01v8 (low-Vt for the
+feedback chopper), cap_mim_m3_1 or res_high_po. The core is drawn (`layout/core.tcl`,
+Magic) and every whole-amplifier bench simulates its extracted netlist (capacitance
+only); the other blocks are simulated from their schematics, with no wire loads of
+their own.
+
+**Input common-mode range.** The sense inputs may sit anywhere from 0.3 V to 1.1 V
+(each pin within 0 to 1.4 V at gain-1 full scale), where no switch junction is forward
+biased at rest. This range comes from the gain bench at code 0 and 5 with the input
+common mode moved (schematic, plain ngspice copies of its runs): at tt the gain holds
+from 0.3 to 1.3 V, but at ss_cold 1.3 V gives -1.88 dB at gain 32 and 1.1 V -0.29 dB,
+with the bootstrapped CH2 of that run. The project's rows function_cm_low and
+function_cm_high hold the slot at both ends at tt in every sign-off run.
 
 ## 3. Results
 
@@ -105,13 +120,20 @@ then -15 mV in at gain 32.
 The project needs `signoff`, the sign-off command installed on this machine; it runs
 the benches at the specification's corners and judges every row. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pending
-list. It also needs ngspice, the SKY130 kit under `$PDK_ROOT` and Python 3 with
-numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages).
+list. It also needs ngspice, Magic and KLayout, the SKY130 kit under `$PDK_ROOT`, and
+Python 3 with its venv module: each make target that runs Python first builds a venv
+under build/venv from requirements.txt (numpy, scipy, matplotlib, pytest), so the two
+main commands work on a fresh machine by themselves.
 
 | Command | What it does |
 |---|---|
 | `make slot` | the main job: one measurement slot at tt, printing the gain error, wake-up time and supply current, and writing `build/slot_tt.png` with both outputs |
-| `make test` | the unit tests of the measurements, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make test` | the unit tests of the measurements, then the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | draws the core in Magic from `layout/core.tcl` into build/layout; `make layout-plot` also rewrites `doc/core_layout.png` |
+| `make tol` | the chop bench (mismatch sample 1, tt) and the wake bench (ss_cold) rerun at ten times tighter tolerance; fails if a figure moves by a tenth of its limit |
+| `make sens` | the one-gate offset sensitivity table of the design review (C1), plain ngspice at tt |
+| `make sampler` | gain error with a 2 pF sampler reset to vcm every cycle (B1), gains 1 and 32 at tt, plain ngspice |
+| `make crossings` | each block's shortest bench at the range crossings beyond the sign-off corners (`crossings/crossings.toml`, not part of CI) |
 | `make r3` | a code change and then test entry while enabled, at tt, in plain ngspice |
 | `make duty` | the chop bench at 49, 50 and 51% clock duty with 1 mV put on one OTA input gate of a netlist copy, at tt, in plain ngspice (second review, case S1) |
 
@@ -125,8 +147,10 @@ built are listed in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | netlist/ | the subcircuits, one block a file |
-| benches/ | ngspice decks, one for each bench of the sign-off rows, and the R3 deck |
+| benches/ | ngspice decks, one for each bench of the sign-off rows, and the R3, sampler and core decks |
+| layout/ | `core.tcl`, the Magic script that draws reapia_core, and `plot.py`, the generator of `doc/core_layout.png` |
 | reapia/ | measurements, loop-gain analysis and plots in Python |
-| tests/ | tests of the measurements; tests/cases/ holds their inputs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurements; tests/cases/ holds their inputs; tests/faults/ the planted faults (deliberate test bugs) |
+| signoff/ | the sign-off configurations (`reapia.toml` for the amplifier, `core.toml` for the drawn core), the locked limits and the pending list |
+| crossings/ | the range crossings, run by `make crossings` outside the sign-off |
 | doc/ | design review table, failure notes, plots |

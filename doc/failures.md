@@ -69,6 +69,47 @@ channel charge moved the plates by 15 mV in the gap. Fix: CH2 at 0.42/0.84 um.
 **Non-overlap 6 ns instead of 10 ns.** The delay inverters were too short. Fix:
 l = 5.5/2.2 um.
 
+
+**Mid-rail switches open at ss_cold (design review C4).** At 0.9 V, 1.62 V and -40 C
+the first CH1, unit-select and CH2 gates measured 5.8 kOhm, 43 kOhm and 1.1 MOhm
+(plain ngspice, both devices near threshold): gain 32 -0.86 dB there. Fix: bootstrapped
+NMOS switches for CH1 and the unit selects, 119 to 380 Ohm over 0 to 1.6 V at ss_cold.
+
+**Boot-cell wells on the boot node.** With a switch on and its input near 0 V the boot
+node sat 0.24 V below vdd and forward-biased the recharge PMOS. Fix: a shared well held
+at the higher of vdd and the boot node. The first well switch, gated from the boot
+node, let the well fall 0.6 V below vdd at turn-on; it is now gated from the switch
+gate and weaker than the other.
+
+**Boot charge lost through sleep.** CH1 and CH2 sat on through sleep and would have
+lost their boot charge. Fix: every bootstrapped switch is held off while the
+asynchronous reset is high, so each boot cap charges when the reset starts.
+
+**Bootstrapped CH2 late or dead.** The outputs swing 0.6 to 1.2 V, so a bootstrapped
+CH2 has to start with its input above vdd - Vt. It turned on 35 ns after its control
+edge at ss_cold, against the CH3 lag of about 6 ns (fresh review), and the project's
+own runs at ss_cold read +0.87 and +0.99 dB at codes 3 and 4 from one-period jumps of
+the output; with the caps low (crossing at ss, 1.62 V, -40 C) the loop had no feedback
+and the slot's output railed. Fix: CH2 a low-Vt transmission gate (2/0.15 and 4/0.35,
+6.4 kOhm worst at ss_cold); ss_cold codes 0 to 5 then read +0.01 to +0.05 dB.
+
+**Gain sensitive to the tolerance with the bootstrapped CH2.** The same ss_cold code-3
+run read -0.06 dB at reltol 1e-3 (plain ngspice) and +0.29 dB at 1e-4, and +0.87 dB
+through signoff: the late CH2 edge made the result depend on the step. The
+transmission-gate CH2 was not rerun at 1e-4 in this issue; at tt the previous circuit
+moved by 0.015 and 0.033 dB (codes 3 and 5) from 1e-3 to 1e-4.
+
+**Unit selects dead with the caps low (open).** `make crossings` at ss, 1.62 V, -40 C
+with res and cap low: the slot gives gain 1 at code 5 (15.3 mV out for 15 mV in), so
+the bootstrapped unit selects do not turn on there. Cause not isolated; listed in
+signoff/pending.
+
+**Decks with capnet's subcells broke.** The pm and noise benches build capnet's
+analog path from its subcells and still named the removed transmission gates. A held
+bootstrapped switch has no dc state (its boot cap floats), so these small-signal
+benches now hold each switch that is on with a stand-in: its main device with its gate
+0.8 vdd above its input, as the cell holds it.
+
 ## Whole amplifier
 
 **Gain 32 average -0.30 dB in the first joined slot.** Loop gain, Cu and OTA current
@@ -102,35 +143,49 @@ reached unity. Fix: a 1 GOhm path, which moves vg by under a millivolt and adds 
 noise of note; the margin reader also starts at the first rise above unity, because
 that path holds the loop gain below unity at the lowest frequencies.
 
-**Residual offset of 81 uV sigma at gain 32 (open).** The 30-sample chop run at tt
-gives mean +/- 3 sigma of -245 to 242 uV against 50 uV. It does not follow the OTA
-offset that the ripple shows. In one sample it stays at -143 uV with capnet's
-mismatch switched off, and becomes +84 uV when the CH3 lag is removed, so it comes
-from the chop-edge transients in the OTA rather than from the choppers' own charge.
+**Residual offset of 81 uV sigma at gain 32 (fixed).** The 30-sample chop run at tt
+gave mean +/- 3 sigma of -245 to 242 uV against 50 uV. The first note blamed chop-edge
+transients in the OTA; the review's one-gate sensitivity run (C1) found the cause: the
+unchopped cascodes' Vt difference stepped each folding node at every chop edge, and
+the input pair's gate-drain capacitance carried the step to vg (53.7 uV per mV on one
+PMOS cascode gate). Fix in three steps, each measured by `make sens`: input-pair
+cascodes (28.0 uV root sum of the shares); a CH3 phase latch (see below); a
+vss-referred cascode gate (9.2 uV).
 
-**Full scale at gain 1 loses 0.5 to 0.6 dB at 85 C (open).** The whole run gives
--0.62 dB at ss_hot and -0.46 dB at ff_hot at code 0 with +/-0.6 V differential,
-against -0.12 dB at tt. Probable cause, not yet confirmed by a run: each CH1 pfet has
-its well on its pin, so an off switch whose other side sits at the opposite pin is
-forward biased by the whole 0.6 V differential, and that diode leaks Cin's charge when
-hot. The fix to try is a well on the higher of the two pins or on vdd with a wider
-device.
+**Cascode offset share through the CH3 gap.** With the input-pair cascodes, the
+cascodes still gave 16.9 (PMOS) and 11.5 (NMOS) uV per mV on one gate. CH3 was gated
+by the other phase, so both pairs were on through the whole gap of about 15 ns per
+edge, and the two cascodes then shared one source and split its current by their Vt
+difference. Fix: a latch in the core, set by phi1 and reset by phi2, so CH3 changes
+pairs once at the next phase's rising edge with one gate delay of overlap. The NMOS
+cascode fell to 2.1 uV per mV.
 
-**Full scale at gain 32 loses 0.43 dB at ss_hot (open).** The slot at 15 mV in gives
--0.27 dB at the same corner, so the loss grows with the output swing at 1.62 V. The
-core's own deck showed the PMOS cascode 31 mV into triode at a 1.215 V output at
-ss_hot, because its gate bias does not track temperature.
+**PMOS cascode offset tripled by a headroom fix.** The vdd-referred cascode gate stack
+left the PMOS cascode in triode at 1.2 V out at ss_hot (0.07 V across it). Resizing the
+stack's foot (w=2 l=5) fixed the headroom but cut the PMOS sources' vsd at tt to
+0.21 V, tripled their output conductance (13 uS for 32 units), and raised the PMOS
+cascode's figure to 27.6 uV per mV. Fix: the cascode gate referred to vss (one bias
+unit into res_high_po, a drop that rises with temperature), so the supply above
+1.62 V goes to the sources: 0.35 V at tt, 5.7 uV per mV.
 
-**Whole CI takes 33 to 45 minutes against the 30 aimed at (open).** The clean-clone
-runs of 345ebe4 and 902b1d9 took about 33 and 45 minutes on 8 cores. The gain bench
-carries a second amplifier for the resetting-sampler figure (B1) at every code and
-corner. Plain ngspice at tt, code 1, on this machine: 79 s for the gain deck without
-that amplifier, 307 s with it asleep and 338 s (code 0, through `signoff sim`) with it
-running, so its matrix costs about four times the bench's time even in sleep. A deck
-cannot leave it out at some codes, because the sign-off run keeps no `.if`. To try:
-the B1 figure at gains 1 and 32 from a deck of its own.
+**Full scale at gain 1 loses 0.5 to 0.6 dB at 85 C (fixed).** The whole run gave
+-0.62 dB at ss_hot and -0.46 dB at ff_hot at code 0. Probable cause, never isolated
+by a run of its own: each CH1 pfet had its well on its pin, so its other junction was
+forward biased at full scale. Fix: bootstrapped NMOS switches with their bodies at
+vss (review C5); code 0 at ss_hot and ff_hot is now within 0.1 dB (README).
 
-## Benches, tolerances and sign-off time
+**Full scale at gain 32 loses 0.43 dB at ss_hot (fixed).** The PMOS cascode's gate
+bias did not track temperature, leaving it in triode at 1.2 V out at 1.62 V. Fix: the
+vss-referred cascode gate above; gain 32 at ss_hot went from -0.29 to +0.04 dB in the
+OTA's own run.
+
+**Whole CI takes 33 to 45 minutes against the 30 aimed at.** The clean-clone runs of
+345ebe4 and 902b1d9 took about 33 and 45 minutes on 8 cores, about 360 core-minutes,
+with a second amplifier for the resetting-sampler figure (B1) in every gain run (about
+four times the bench's time even asleep). Fix: that figure moved to `make sampler`
+(gains 1 and 32 at tt); decks shortened to their measured settling; the chop deck at
+the default tolerance with its 10 ns step limit (below). The clean-clone figure of
+this issue is in the README.
 
 **Wake-up at ss_cold read 67 us (design review C2).** The first whole run read its
 period averages leaving the 0.1% band long after settling. Cause: the deck ran at the
@@ -159,3 +214,15 @@ enough to bias the floating vg charge. Fix: the chop deck keeps its 10 ns limit 
 default tolerance. The offset then moves by at most 0.31 uV at ten times tighter, and
 `make tol` shows this on each change. The deck costs about a third of its time at 1e-4
 (nominal tt on a loaded machine: 72 s against 214 s of CPU).
+
+## Layout
+
+**Drawn core behind the netlist, twice.** `signoff extract` failed LVS after the
+input-pair cascodes (34 nfets against 38) and again after the phase latch and the
+vss-referred cascode gate (38 against 41). Fix: the device table of layout/core.tcl,
+the one place for sizes and units, brought up each time; LVS matches 143 devices.
+
+**Latch-up rule LU.2 after the phase latch.** The latch's gate nets added tracks and
+raised the CH3 row by 2 um, so the middle of the bottom sink row came 15.9 um from the
+nearest substrate tap (limit 15 um). Fix: a tap in the middle of the sink row, which
+keeps its grid symmetric.
