@@ -354,25 +354,16 @@ xw7  an   arst kfa  vdd vss reapia_capnet_nor2
 xw8  bn   arst kfb  vdd vss reapia_capnet_nor2
 
 * unit selects, off while arst is high
-* The select's on (u_kd) rises one inverter after its onb (u_kn) falls: with
-* both high together, the cell's turn-off path drained the boot charge that its
-* turn-on path was moving onto the gate, and at ss_cold some selects never
-* turned on (gain 32 read -2.0 dB at a 0.3 V input common mode, -30 dB at 0.7 V)
 xu1  s1n  arst u1  vdd vss reapia_capnet_nor2
 xu1b u1   u1n  vdd vss reapia_capnet_inv
-xu1c u1n  u1d  vdd vss reapia_capnet_inv
 xu2  s2n  arst u2  vdd vss reapia_capnet_nor2
 xu2b u2   u2n  vdd vss reapia_capnet_inv
-xu2c u2n  u2d  vdd vss reapia_capnet_inv
 xu3  s3n  arst u3  vdd vss reapia_capnet_nor2
 xu3b u3   u3n  vdd vss reapia_capnet_inv
-xu3c u3n  u3d  vdd vss reapia_capnet_inv
 xu4  s4n  arst u4  vdd vss reapia_capnet_nor2
 xu4b u4   u4n  vdd vss reapia_capnet_inv
-xu4c u4n  u4d  vdd vss reapia_capnet_inv
 xu5  s5n  arst u5  vdd vss reapia_capnet_nor2
 xu5b u5   u5n  vdd vss reapia_capnet_inv
-xu5c u5n  u5d  vdd vss reapia_capnet_inv
 
 * switch drivers
 xy1  kpa  pina pinan vdd vss reapia_capnet_drv
@@ -404,8 +395,8 @@ xch7 vtp  xn  tstb tstbn vdd vss reapia_capnet_bsin
 xch8 vtn  xp  tstb tstbn vdd vss reapia_capnet_bsin
 
 * input arrays
-xap  xp vgp u1d u1n u2d u2n u3d u3n u4d u4n u5d u5n vdd vss reapia_capnet_array
-xan  xn vgn u1d u1n u2d u2n u3d u3n u4d u4n u5d u5n vdd vss reapia_capnet_array
+xap  xp vgp u1 u1n u2 u2n u3 u3n u4 u4n u5 u5n vdd vss reapia_capnet_array
+xan  xn vgn u1 u1n u2 u2n u3 u3n u4 u4n u5 u5n vdd vss reapia_capnet_array
 
 * feedback caps, 1 Cu per side
 xfp  vgp fp  reapia_capnet_cu
