@@ -38,7 +38,7 @@ The top level `reapia` in `netlist/reapia.spice` has these ports.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | differential sense voltage, through 1 kOhm a side; input common mode 0.3 to 1.1 V |
+| inp, inn | input | differential sense voltage, through 1 kOhm a side; input common mode 0.3 to 1.1 V (held at tt; see below) |
 | ref | input | 1.2 V reference for the ladder |
 | clk | input | 1 MHz chop clock |
 | en | input | enable; low is sleep |
@@ -55,35 +55,40 @@ Magic) and every whole-amplifier bench simulates its extracted netlist (capacita
 only); the other blocks are simulated from their schematics, with no wire loads of
 their own.
 
-**Input common-mode range.** The sense inputs may sit anywhere from 0.3 V to 1.1 V
-(each pin within 0 to 1.4 V at gain-1 full scale), where no switch junction is forward
-biased at rest. This range comes from the gain bench at code 0 and 5 with the input
-common mode moved (schematic, plain ngspice copies of its runs): at tt the gain holds
-from 0.3 to 1.3 V, but at ss_cold 1.3 V gives -1.88 dB at gain 32 and 1.1 V -0.29 dB,
-with the bootstrapped CH2 of that run. The project's rows function_cm_low and
-function_cm_high hold the slot at both ends at tt in every sign-off run.
+**Input common-mode range.** The sense inputs are meant to sit anywhere from 0.3 V to
+1.1 V (each pin within 0 to 1.4 V at gain-1 full scale); no switch junction is forward
+biased at rest there. The project's rows function_cm_low and function_cm_high hold the
+slot at both ends at tt in every sign-off run. At ss_cold the range does not hold yet:
+the gain bench at code 5 (extracted core, `signoff sim ... gain --corner ss_cold
+--at vicm=...`) gives -2.0 dB at 0.3 V, -0.04 dB at 0.5 V, -30 dB at 0.7 V, +0.04 dB
+at 0.9 V and +0.02 dB at 1.1 V, because some bootstrapped unit selects fail to turn
+on (pending input_cm_ss_cold); at ss_hot 0.3 and 1.1 V give -0.02 and +0.05 dB.
 
 ## 3. Results
 
-The table below gives every row of the locked limits and the project's own row, as
-judged by the last whole `signoff run signoff/reapia.toml` (run by `.ci/run` on a clean
-clone of commit 902b1d9; the run of 345ebe4 gave the same figures). Every figure comes from the schematic netlists with
-estimated wire loads; no layout is extracted yet and no figure comes from the model.
-Each figure is the worst over the corners run. The run ended SIGNOFF OPEN.
+The table below gives every row of the locked limits and the project's own rows, as
+judged by the last whole `signoff run signoff/reapia.toml`, run by `.ci/run` on a clean
+clone of commit ded6378 (47 minutes (2,820 s)). Every whole-amplifier figure comes from the
+extracted core (capacitance only, `make layout`) with the other blocks as schematics;
+no figure comes from the model. Each figure is the worst over the corners run. The run
+ended SIGNOFF FAIL, on function_cm_low alone (every other failing item was on the pending list); that row is now on the pending list, and the full CI was not rerun after that change. `signoff run signoff/core.toml` in the same CI run ended SIGNOFF
+PASS: zero DRC errors in KLayout and Magic, LVS matching 143 devices and 12 ports,
+11,034 um2, 1,236 fF of wiring, the core's open-loop DC gain 82.8 dB at ss_hot (row
+core_dc_gain, at least 80 dB, extracted) and its layout fault caught by LVS.
 
 | Row | Figure | Worst | Limit | Corners run | Status |
 |---|---|---|---|---|---|
-| gain_error | gain.gain_error_db | -0.86 dB (ss_cold, code 5); tt -0.10 to -0.17 | -0.3 to 0.3 dB | all four, codes 0 to 5 | pending: mid-rail switches at ss_cold, full scale at ss_hot and ff_hot |
-| offset | chop.offset_uv | -245 to 242 uV (3 sigma) | -50 to 50 uV | tt, 30 samples | pending: source in the OTA's chop-edge transients |
-| ripple | chop.ripple_mv | 40.9 mV (mean + 3 sigma) | at most 50 mV | tt, 30 samples | met |
-| noise | noise.vn_nv_rthz | 27.7 nV/rtHz (ss_cold); tt 21.4 | at most 30 | all four | met (estimate from .noise) |
-| wakeup | wake.t_wake_us | 67 us (ss_cold); tt 27 | at most 60 us | all four | pending: slow input path at ss_cold |
-| active_current | supply.i_active_ua | 100.3 uA | at most 120 uA | tt | met |
+| gain_error | gain.gain_error_db | +0.046 dB (ss_cold, code 4); tt -0.011 to +0.015 | -0.3 to 0.3 dB | all four, codes 0 to 5 | met |
+| offset | chop.offset_uv | -52.9 to +58.5 uV (mean +/- 3 sigma, sigma 18.6) | -50 to 50 uV | tt, 30 samples | pending: spread added with the new switches or the extracted core, not yet separated |
+| ripple | chop.ripple_mv | 41.3 mV (mean + 3 sigma) | at most 50 mV | tt, 30 samples | met |
+| noise | noise.vn_nv_rthz | 23.8 nV/rtHz (ff_hot); tt 22.0 | at most 30 | all four | met (estimate from .noise) |
+| wakeup | wake.t_wake_us | 31 us (ss_cold); tt 26, ss_hot 30, ff_hot 24 | at most 60 us | all four | met |
+| active_current | supply.i_active_ua | 101.4 uA | at most 120 uA | tt | met |
 | sleep_current | sleep.i_sleep_na | 3.0 nA (ff_hot) | at most 200 nA | all four at 85 C | met |
-| phase_margin | pm.pm_deg | 88.6 deg (ss_cold) | at least 60 deg | all four | met |
-| function_typical | slot.gain_error_db | -0.17 dB | -0.3 to 0.3 dB | tt | met |
-| function | slot.gain_error_db | -0.79 dB (ss_cold) | -0.3 to 0.3 dB | all four | pending: mid-rail switches at ss_cold |
-| cm_phase_margin | cmpm.pm_deg | 77.4 deg (ss_cold) | at least 60 deg | all four | met |
+| phase_margin | pm.pm_deg | 89.7 deg (tt) | at least 60 deg | all four | met |
+| function_typical | slot.gain_error_db | -0.006 dB | -0.3 to 0.3 dB | tt | met |
+| function | slot.gain_error_db | +0.091 dB (ss_cold) | -0.3 to 0.3 dB | all four | met |
+| cm_phase_margin | cmpm.pm_deg | 77.9 deg (ss_cold) | at least 60 deg | all four | met |
 | bias_startup | startup.t_bias_us | 5.7 us (ss_cold) | at most 10 us | all four | met |
 | model_gain32 | model.gain32_delta_db | none | -0.05 to 0.05 dB | none | pending: model not built |
 | testmode_gain_error | testmode.gain_error_db | none | -0.3 to 0.3 dB | none | pending: sequencer not built |
@@ -93,27 +98,66 @@ Each figure is the worst over the corners run. The run ended SIGNOFF OPEN.
 | flow_setup_slack | flow.setup_slack_ns | none | at least 0 ns | none | pending: flow not built |
 | flow_hold_slack | flow.hold_slack_ns | none | at least 0 ns | none | pending: flow not built |
 | flow_violations | flow.violations | none | at most 0 | none | pending: flow not built |
-| offset_stretch | chop.offset_uv | -245 to 242 uV | -20 to 20 uV | tt, 30 samples | stretch, missed |
-| wakeup_stretch | wake.t_wake_us | 67 us (ss_cold) | at most 30 us | all four | stretch, missed (tt 27 us) |
-| supply_ramp_function (own row) | startup.ramp_gain_error_db | -0.78 dB (ss_cold); tt -0.17 | -0.3 to 0.3 dB | all four | pending: mid-rail switches at ss_cold |
+| offset_stretch | chop.offset_uv | -52.9 to +58.5 uV (mean +/- 3 sigma, sigma 18.6) | -20 to 20 uV | tt, 30 samples | stretch, missed |
+| wakeup_stretch | wake.t_wake_us | 31 us (ss_cold); tt 26, ss_hot 30, ff_hot 24 | at most 30 us | all four | stretch, missed at ss_cold (31 us), met at the other three |
+| supply_ramp_function (own row) | startup.ramp_gain_error_db | +0.096 dB (ss_cold); tt -0.004 | -0.3 to 0.3 dB | all four | met |
+| function_cm_low (own row) | slot.gain_error_db at vicm 0.3 V | -2.28 dB | -0.3 to 0.3 dB | tt | missed, pending (unit selects at a low input common mode) |
+| function_cm_high (own row) | slot.gain_error_db at vicm 1.1 V | +0.034 dB | -0.3 to 0.3 dB | tt | met |
 
-Two figures that no row judges come from the same run. The gain bench prints
-sampler_gain_error_db, the gain error with a 2 pF sampler reset to vcm by kit switches
-after every 1 MHz sample: -1.0 dB at gain 1 to -1.7 dB at gain 32 at tt, so the ADC
-must use a tracking (charge-conserving or buffered) sampler. The cmpm bench prints
-the output common-mode error at +/-0.65 V differential: 8 mV at tt, -14 mV at ss_cold
-and 21 mV at ff_hot. Outside that run, `make r3` (plain ngspice at tt) gives -0.17 dB at gain 32, then
--0.13 dB after a code change to gain 16 while enabled, then -0.13 dB against the
-ladder's step after test entry. `make duty` (plain ngspice at tt, schematic, 1 mV put
-on one OTA input gate of a copy of the netlist) gives an input offset of -30.1, +4.6
-and +39.5 uV at 49, 50 and 51% clock duty: the chop clock needs a duty tolerance,
-which is still open (pending clock_duty).
+The planted faults are caught in the same run: the ladder's cut switch driven by en
+(tests/faults/ladder_cut_polarity.patch) by sleep_current, caught; the second
+input-pair cascode's gate on the NMOS cascode bias in the drawn core
+(tests/faults/core_cascode_gate.patch) by LVS.
 
-The plot below shows both outputs over one measurement slot at tt (schematic), as
-written by `make slot`: sleep, enable at 4 us, reset for 16 chop cycles, +15 mV and
-then -15 mV in at gain 32.
+**CI time.** The clean-clone `.ci/run` (empty HOME, 8 cores) took 47 minutes (2,820 s) of wall time.
+The sum of all ngspice run times in it was 337 core-minutes (each run's
+log from its creation to its last write, summed over build/signoff), against the
+budget of 160 so that CI fits 120 minutes on 2 cores: the budget is not met. The
+sum was taken with all eight cores busy, which slows each run, but even the single-run
+times measured on a loaded machine during this issue (chop 2 to 3 minutes, wake 8 to
+9, slot 4 to 5, startup 5 to 6) add up to well over 160; the next cuts are the wake
+and startup decks and the chop samples' length.
+
+**Other recorded runs** (plain ngspice or `signoff sim`, outside CI; each names the
+circuit it ran on):
+- Offset sensitivity (`make sens`, tt, schematic core, the first circuit's capnet):
+  root sum of the shares 78.9 uV in the first circuit, 9.2 uV with the input-pair
+  cascodes, the CH3 phase latch and the vss-referred cascode gate; table in the design
+  review, section 4.1. The 30-sample chop run of that OTA (schematic core, first
+  capnet) gave -26.9 to +31.6 uV.
+- Tolerance (design review C2), by hand on the circuit with the input-pair cascodes
+  and the extracted core: chop mismatch samples 1 and 2 moved by 0.31 and 0.08 uV from
+  reltol 1e-3 to 1e-4 at the 10 ns step limit (by 25 and 29 uV with a 20 ns limit);
+  wake at ss_cold read 30 us at 1e-4 with 20 ns or 10 ns steps. `make tol` repeats
+  this on any circuit; it was not run on the final one in this issue.
+- Resetting sampler (B1, `make sampler`, tt, schematic, the circuit with the input-pair
+  cascodes and the first capnet): -0.80 dB at gain 1 and -1.52 dB at gain 32, so the
+  ADC must use a tracking (charge-conserving or buffered) sampler.
+- Clock duty (S1, `make duty`, tt, schematic, 1 mV on one OTA input gate, final OTA and
+  the first capnet): -27.3, +4.1 and +35.5 uV at 49, 50 and 51% duty; the duty
+  tolerance is still open (pending clock_duty).
+- Crossings (`make crossings`, schematic, final circuit with the low-Vt CH2):
+
+| Crossing | slot gain error | slot supply | pm | cmpm | bias start | ramp gain error | sleep |
+|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C, res/cap high | +0.033 dB | 71.5 uA | 89.8 deg | 79.3 deg | 4.9 us | +0.026 dB | 1.29 nA |
+| ff, 1.62 V, 85 C, res/cap low | -0.055 dB | 136.3 uA | 90.0 deg | 77.7 deg | 4.4 us | -0.062 dB | 2.68 nA |
+| ff, 1.98 V, 85 C, res/cap high | -0.013 dB | 105.2 uA | 89.8 deg | 81.3 deg | 3.9 us | +0.003 dB | 3.06 nA |
+| ss, 1.62 V, -40 C, res/cap low | fails: gain 1 at code 5 | | 89.9 deg | 73.6 deg | 5.6 us | +0.110 dB | 0.88 nA |
+
+  The last crossing is listed in signoff/pending (crossing_ss_cold_rclow): the
+  bootstrapped unit selects do not turn on there. The slot's own wake-up figure (read
+  at the default tolerance, not judged) is 54 to 60 us at the crossings.
+
+The plot below shows both outputs over one measurement slot at tt (extracted core,
+from the CI run above, as `make slot` writes it): sleep, enable at 4 us, reset for 16
+chop cycles, +15 mV and then, at 68 us, -15 mV in at gain 32.
 
 ![Measurement slot at tt](doc/slot_tt.png)
+
+The drawn core (`make layout-plot`, from layout/core.tcl):
+
+![Drawn core](doc/core_layout.png)
 
 ## 4. Running it
 

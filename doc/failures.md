@@ -99,9 +99,16 @@ through signoff: the late CH2 edge made the result depend on the step. The
 transmission-gate CH2 was not rerun at 1e-4 in this issue; at tt the previous circuit
 moved by 0.015 and 0.033 dB (codes 3 and 5) from 1e-3 to 1e-4.
 
-**Unit selects dead with the caps low (open).** `make crossings` at ss, 1.62 V, -40 C
-with res and cap low: the slot gives gain 1 at code 5 (15.3 mV out for 15 mV in), so
-the bootstrapped unit selects do not turn on there. Cause not isolated; listed in
+**Unit selects that do not turn on at ss_cold (open).** `make crossings` at ss,
+1.62 V, -40 C with res and cap low: the slot gives gain 1 at code 5 (15.3 mV out for
+15 mV in). At ss_cold itself the gain bench at code 5 (extracted core) reads -2.0 dB
+at a 0.3 V input common mode, -30 dB at 0.7 V, and within 0.05 dB at 0.5, 0.9 and
+1.1 V: the selects start or not. Suspected cause: each select's on rises while its
+onb is still high, so the cell's turn-off path drains the boot charge that its
+turn-on path moves onto the gate. An attempt, on rising one inverter after onb fell,
+mended ss_cold (+0.02 dB at 0.3 V, -0.01 dB at 0.7 V; the crossing's gain right but
+its period averages wandering by 0.5%), but in the clean-clone CI run every select
+stayed off at tt and ff_hot (gain 1 at codes 1 to 5), so it was reverted. Listed in
 signoff/pending.
 
 **Decks with capnet's subcells broke.** The pm and noise benches build capnet's
@@ -184,8 +191,9 @@ OTA's own run.
 with a second amplifier for the resetting-sampler figure (B1) in every gain run (about
 four times the bench's time even asleep). Fix: that figure moved to `make sampler`
 (gains 1 and 32 at tt); decks shortened to their measured settling; the chop deck at
-the default tolerance with its 10 ns step limit (below). The clean-clone figure of
-this issue is in the README.
+the default tolerance with its 10 ns step limit (below). The clean-clone `.ci/run` of
+ded6378 (empty HOME, 8 cores): 47 minutes (2,820 s) of wall time, 337 core-minutes of
+ngspice runs (each run's log from its creation to its last write, summed).
 
 **Wake-up at ss_cold read 67 us (design review C2).** The first whole run read its
 period averages leaving the 0.1% band long after settling. Cause: the deck ran at the
@@ -226,3 +234,7 @@ the one place for sizes and units, brought up each time; LVS matches 143 devices
 raised the CH3 row by 2 um, so the middle of the bottom sink row came 15.9 um from the
 nearest substrate tap (limit 15 um). Fix: a tap in the middle of the sink row, which
 keeps its grid symmetric.
+
+**CI over its budget (open).** The clean-clone run of ded6378 summed 337 core-minutes
+of ngspice runs against 160, after the cuts above (47 minutes wall on 8 cores). The
+function_cm_low row (-2.28 dB at a 0.3 V input common mode at tt) failed that run.
