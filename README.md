@@ -38,7 +38,7 @@ The top level `reapia` in `netlist/reapia.spice` has these ports.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | differential sense voltage, through 1 kOhm a side; input common mode 0.3 to 1.1 V (held at tt; see below) |
+| inp, inn | input | differential sense voltage, through 1 kOhm a side; input common mode meant 0.3 to 1.1 V, not yet held at its low end (see below) |
 | ref | input | 1.2 V reference for the ladder |
 | clk | input | 1 MHz chop clock |
 | en | input | enable; low is sleep |
@@ -57,8 +57,9 @@ their own.
 
 **Input common-mode range.** The sense inputs are meant to sit anywhere from 0.3 V to
 1.1 V (each pin within 0 to 1.4 V at gain-1 full scale); no switch junction is forward
-biased at rest there. The project's rows function_cm_low and function_cm_high hold the
-slot at both ends at tt in every sign-off run. At ss_cold the range does not hold yet:
+biased at rest there. The project's rows function_cm_low and function_cm_high run the
+slot at both ends at tt in every sign-off run: 1.1 V holds (+0.034 dB), 0.3 V does not
+(-2.28 dB, pending). At ss_cold the range does not hold either:
 the gain bench at code 5 (extracted core, `signoff sim ... gain --corner ss_cold
 --at vicm=...`) gives -2.0 dB at 0.3 V, -0.04 dB at 0.5 V, -30 dB at 0.7 V, +0.04 dB
 at 0.9 V and +0.02 dB at 1.1 V, because some bootstrapped unit selects fail to turn
