@@ -341,28 +341,31 @@ xn7  pb   pb1  vdd  vss reapia_capnet_dinv
 xn8  pb1  pbd  vdd  vss reapia_capnet_dinv
 
 * switch control, phase b also on in reset
-* Every bootstrapped switch is held off while arst is high (sleep, bias not yet
-* good), so each boot cap is charged when the reset starts. A switch held on
-* through a long sleep would have lost its boot charge by then.
+* Every switch is held off while enan is high (sleep, bias not yet good, and
+* up to the first falling clock edge after that), so each boot cap is charged
+* when the reset starts. A switch held on through a long sleep would have lost
+* its boot charge by then. enan, not arst: bgood rises at no set time, so the
+* fourteen boot caps now start on a clock edge, like every other switch event
+* (design failures: unsynchronised switch release).
 xw1  pa   an   vdd vss reapia_capnet_inv
 xw2  pb   rch  bn  vdd vss reapia_capnet_nor2
-xw3  tl   an   arst kpa vdd vss reapia_capnet_nor3
-xw4  tl   bn   arst kpb vdd vss reapia_capnet_nor3
-xw5  tln  an   arst kta vdd vss reapia_capnet_nor3
-xw6  tln  bn   arst ktb vdd vss reapia_capnet_nor3
-xw7  an   arst kfa  vdd vss reapia_capnet_nor2
-xw8  bn   arst kfb  vdd vss reapia_capnet_nor2
+xw3  tl   an   enan kpa vdd vss reapia_capnet_nor3
+xw4  tl   bn   enan kpb vdd vss reapia_capnet_nor3
+xw5  tln  an   enan kta vdd vss reapia_capnet_nor3
+xw6  tln  bn   enan ktb vdd vss reapia_capnet_nor3
+xw7  an   enan kfa  vdd vss reapia_capnet_nor2
+xw8  bn   enan kfb  vdd vss reapia_capnet_nor2
 
-* unit selects, off while arst is high
-xu1  s1n  arst u1  vdd vss reapia_capnet_nor2
+* unit selects, off while enan is high
+xu1  s1n  enan u1  vdd vss reapia_capnet_nor2
 xu1b u1   u1n  vdd vss reapia_capnet_inv
-xu2  s2n  arst u2  vdd vss reapia_capnet_nor2
+xu2  s2n  enan u2  vdd vss reapia_capnet_nor2
 xu2b u2   u2n  vdd vss reapia_capnet_inv
-xu3  s3n  arst u3  vdd vss reapia_capnet_nor2
+xu3  s3n  enan u3  vdd vss reapia_capnet_nor2
 xu3b u3   u3n  vdd vss reapia_capnet_inv
-xu4  s4n  arst u4  vdd vss reapia_capnet_nor2
+xu4  s4n  enan u4  vdd vss reapia_capnet_nor2
 xu4b u4   u4n  vdd vss reapia_capnet_inv
-xu5  s5n  arst u5  vdd vss reapia_capnet_nor2
+xu5  s5n  enan u5  vdd vss reapia_capnet_nor2
 xu5b u5   u5n  vdd vss reapia_capnet_inv
 
 * switch drivers

@@ -99,17 +99,22 @@ through signoff: the late CH2 edge made the result depend on the step. The
 transmission-gate CH2 was not rerun at 1e-4 in this issue; at tt the previous circuit
 moved by 0.015 and 0.033 dB (codes 3 and 5) from 1e-3 to 1e-4.
 
-**Unit selects that do not turn on at ss_cold (open).** `make crossings` at ss,
-1.62 V, -40 C with res and cap low: the slot gives gain 1 at code 5 (15.3 mV out for
-15 mV in). At ss_cold itself the gain bench at code 5 (extracted core) reads -2.0 dB
-at a 0.3 V input common mode, -30 dB at 0.7 V, and within 0.05 dB at 0.5, 0.9 and
-1.1 V: the selects start or not. Suspected cause: each select's on rises while its
-onb is still high, so the cell's turn-off path drains the boot charge that its
-turn-on path moves onto the gate. An attempt, on rising one inverter after onb fell,
-mended ss_cold (+0.02 dB at 0.3 V, -0.01 dB at 0.7 V; the crossing's gain right but
-its period averages wandering by 0.5%), but in the clean-clone CI run every select
-stayed off at tt and ff_hot (gain 1 at codes 1 to 5), so it was reverted. Listed in
-signoff/pending.
+**Bootstrapped switches that never turned on (fixed).** `make crossings` at ss,
+1.62 V, -40 C with res and cap low gave gain 1 at code 5 (15.3 mV out for 15 mV in);
+the gain bench at code 5 read -2.0 dB at a 0.3 V input common mode and -30 dB at
+0.7 V at ss_cold, and the slot -2.28 dB at 0.3 V at tt. A first guess (a select's on
+rising while its onb was still high) led to a sequencing attempt that mended ss_cold
+but left every select off at tt and ff_hot, and was reverted. Cause, found by saving
+the cells' nodes in the tt 0.3 V gain run (build/dbg): bgood released arst, and with
+it every switch, at no set time; the solver stepped 20 ns across that edge, the
+unit selects pulled x up to 0.78 V from their plates, and the CH1 boot cells came out
+with the boot cap's bottom at 1.37 V and xpg's gate at the boot node, a state in
+which the turn-on device xnk has no gate drive. The same run with a 0.1 ns step
+turned every switch on within 5 ns. Fix: the switches' release is taken from the
+enable synchroniser's output (enan), which changes on a clock edge, so the fourteen
+boot cells start where the solver, and the chip, have every other switch event.
+After it (extracted core, runs in build/f1, f2, f4): gain bench code 5 at tt 0.3 V -0.008 dB; at
+ss_cold 0.3 V +0.013 dB and 0.7 V -0.009 dB; slot at tt 0.3 V -0.024 dB.
 
 **Decks with capnet's subcells broke.** The pm and noise benches build capnet's
 analog path from its subcells and still named the removed transmission gates. A held
