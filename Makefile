@@ -6,6 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SLOTRUN := build/signoff/reapia.sim.slot/spec/slot/tt
 HEADER  := build/header_tt.spice
 
+# signoff's parallel runs: at most four, and no more than the cores. Each
+# ngspice run of the whole amplifier is memory-bound: a 6 us gain run took 13.6 s
+# with about three runs on the machine's eight cores and 31.7 s with about nine,
+# so more runs at once add core-minutes and hardly any speed.
+JOBS := $(shell n=$$(nproc 2>/dev/null || echo 1); [ $$n -gt 4 ] && n=4; echo $$n)
+
 # python packages in a venv of the project's own; the bench posts that signoff
 # starts find its python3 first on PATH
 VENV       := build/venv
@@ -38,7 +44,7 @@ unit: $(VENV)/installed
 signoff: $(VENV)/installed layout
 	@for config in $(CONFIGS); do \
 	    echo "---- $(SIGNOFF) run $$config ----"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 
 # code change, then test entry, while enabled (plain ngspice at tt)
@@ -74,18 +80,18 @@ crossings: $(VENV)/installed
 	    --corner ss_cold_hv,ff_hot_lv,ff_hot_rchigh,ss_cold_rclow \
 	    --out build/crossings -j $(CROSSJOBS) | tee build/crossings_figures.txt
 
-# tolerance check (design review C2): the chop bench (mismatch sample 1 at tt)
+# tolerance check (design review C2): the chop bench (mismatch sample 1 of two at tt)
 # and the wake bench (ss_cold) as signoff runs them, then each run.sp again at
 # ten times tighter reltol; a figure that moves by a tenth of its row's limit
 # (offset 50 uV, ripple 50 mV, wake-up 60 us) or more fails the target
 TOLDIR ?= build/tol
 # bench:corner:samples:tighter reltol:figure:limit, ...
-TOLCASES := chop:tt:1:1e-4:offset_uv:50 chop:tt:1:1e-4:ripple_mv:50 wake:ss_cold:0:1e-5:t_wake_us:60
+TOLCASES := chop:tt:1:1e-5:offset_uv:50 chop:tt:1:1e-5:ripple_mv:50 wake:ss_cold:0:1e-5:t_wake_us:60
 tol: $(VENV)/installed layout
 	@rm -rf $(TOLDIR) && mkdir -p $(TOLDIR)
-	$(SIGNOFF) sim signoff/reapia.toml chop --corner tt --samples 1 --out $(TOLDIR)/chop -j 1 > $(TOLDIR)/chop.log
+	$(SIGNOFF) sim signoff/reapia.toml chop --corner tt --samples 2 --out $(TOLDIR)/chop -j 2 > $(TOLDIR)/chop.log
 	$(SIGNOFF) sim signoff/reapia.toml wake --corner ss_cold --samples 0 --out $(TOLDIR)/wake -j 1 > $(TOLDIR)/wake.log
-	@for b in chop:tt_sample_1:1e-4 wake:ss_cold:1e-5; do \
+	@for b in chop:tt_sample_1:1e-5 wake:ss_cold:1e-5; do \
 	    set -- $$(echo $$b | tr : ' '); run=$(TOLDIR)/$$1/spec/$$1/$$2; tight=$(TOLDIR)/$$1_tight; \
 	    [ -f $$run/run.sp ] || { echo "tol: no run in $$run"; exit 1; }; \
 	    rm -rf $$tight && cp -r $$run $$tight && rm -f $$tight/$$1.txt; \

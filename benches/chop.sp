@@ -13,8 +13,9 @@ rref  refs ref 10
 vclk  clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk  clks clk 100
 
-* enable at 2 us, gain code 5, test mode off
-ven   ens  0 pwl(0 0 2u 0 2.002u {vdd})
+* enable at 0.5 us (the sleep state is the operating point), gain code 5,
+* test mode off
+ven   ens  0 pwl(0 0 0.5u 0 0.502u {vdd})
 ren   ens  en 1k
 vg0   g0s  0 {vdd}
 vg1   g1s  0 0
@@ -28,8 +29,8 @@ rtst  tsts test 1k
 rlsel lsls lsel 1k
 
 * sense input, zero then 15 mV at 0.9 V common mode
-vinp  inps 0 pwl(0 0.9 31u 0.9 31.01u 0.9075)
-vinn  inns 0 pwl(0 0.9 31u 0.9 31.01u 0.8925)
+vinp  inps 0 pwl(0 0.9 30.5u 0.9 30.51u 0.9075)
+vinn  inns 0 pwl(0 0.9 30.5u 0.9 30.51u 0.8925)
 rinp  inps inp 1k
 rinn  inns inn 1k
 
@@ -39,21 +40,32 @@ cln   outn 0 2p
 
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* offset window at zero input, three whole periods from 28 us (two mismatch
-* samples read within 0.6 uV of the average from 30 us), ripple window at
-* 15 mV from 8 us after the step (within 0.3 mV of the ripple 12 us after)
-vwin  win 0 pwl(0 0 27.999u 0 28u 1 30.999u 1 31u 0 38.999u 0 39u 1 40.999u 1 41u 0)
+* offset window at zero input, three whole periods from 27 us: the reset ends
+* 17.6 us at tt, and the OTA's own offset then decays with the loop's 1.4 us
+* time constant (mismatch sample 2 at 1e-4: -149, -79, -42, -21, -10 uV in the
+* first five periods), so the window starts 9.4 us after it. The input step
+* 0.5 us after the window, as the window's edge is read between two time
+* points; ripple window at 15 mV from 8 us after the step (within 0.3 mV of the
+* ripple 12 us after, on the first circuit). The marker is a B source: a pwl
+* marker puts solver breakpoints at the window's edges, and at the default
+* tolerance such a breakpoint alone moved one sample's offset from 63.2 to
+* 57.8 uV (design failures, chop offset off by 46 uV).
+bwin  win 0 v = ((time >= 27u) && (time < 30u)) || ((time >= 38.5u) && (time < 40.5u)) ? 1 : 0
 
-* The offset is judged at the offset level. The default tolerance (reltol 1e-3)
-* stands because a rerun at 1e-4 moves the offset by less than a tenth of its
-* limit (make tol reruns it; its figures are in the README), and only with the
-* 10 ns step limit: at 20 ns one mismatch sample read -17.4 uV against 7.1 uV.
+* The offset is judged at the offset level, so ten times the default tolerance:
+* at reltol 1e-3 one mismatch sample's period averages climbed from 36 to 63 uV
+* over 10 us after the reset, where 1e-4 holds them at 11.5 uV from the first
+* period. make tol reruns the deck at 1e-5. At 1e-4 the 20 ns step limit reads
+* that sample at 11.43 uV against 11.50 uV at 10 ns, in four fifths of the time.
+* KLU is the sparse solver: the same figures, a third of the default solver's
+* factor time.
+.options reltol=1e-4 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn inps inns ens win
-tran 2n 41.5u 0 10n
+tran 2n 41u 0 20n
 let vod = v(outp) - v(outn)
 let vid = v(inps) - v(inns)
 let en  = v(ens)

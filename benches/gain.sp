@@ -17,8 +17,9 @@ rref  refs ref 10
 vclk  clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk  clks clk 100
 
-* enable at 2 us, code pins from the row, test mode off
-ven   ens  0 pwl(0 0 2u 0 2.002u {vdd})
+* enable at 0.5 us (the sleep state is the operating point), code pins from the
+* row, test mode off
+ven   ens  0 pwl(0 0 0.5u 0 0.502u {vdd})
 ren   ens  en 1k
 vg0   g0s  0 {vdd * (code - 2 * floor(code / 2))}
 vg1   g1s  0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
@@ -35,8 +36,8 @@ rlsel lsls lsel 1k
 * sense input, +full scale then -full scale at the input common mode vicm
 * (a row may set it at either end of the input common-mode range)
 .param vicm = 0.9
-vinp  inps 0 pwl(0 {vicm + vside} 32u {vicm + vside} 32.01u {vicm - vside})
-vinn  inns 0 pwl(0 {vicm - vside} 32u {vicm - vside} 32.01u {vicm + vside})
+vinp  inps 0 pwl(0 {vicm + vside} {tstep} {vicm + vside} {tstep + 10n} {vicm - vside})
+vinn  inns 0 pwl(0 {vicm - vside} {tstep} {vicm - vside} {tstep + 10n} {vicm + vside})
 rinp  inps inp 1k
 rinn  inns inn 1k
 
@@ -45,15 +46,29 @@ clp   outp 0 2p
 cln   outn 0 2p
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* averaging windows, one a polarity, four whole periods each: 26 us after
-* enable, then 10 us after the step (settled to 0.1% in about 9 us at tt)
-vwin  win 0 pwl(0 0 27.999u 0 28u 1 31.999u 1 32u 0 41.999u 0 42u 1 45.999u 1 46u 0)
+* averaging windows, one a polarity, four whole periods each. The reset ends
+* 17.1 us after enable at tt and ff_hot and 17.5 us at the slow corners (the last
+* whole run's gain tables). Gains 1 to 8 settle with a time constant under 0.4 us
+* (gain 32's 1.4 us at tt scaled by the feedback factor):
+* their windows start 4.5 us after the reset and 6 us after the step. Gains 16 and
+* 32 (1.4 us at tt, 0.1% in about 9 us): 8.5 us and 10 us. The marker is a B
+* source, so the windows' edges put no breakpoints into the solver; the first
+* window ends 0.5 us before the step, as its edge is read between time points.
+.param tstep = {code < 4 ? 27u : 31u}
+.param tsettle = {code < 4 ? 6u : 10u}
+.param tend = {tstep + tsettle + 4.5u}
+bwin  win 0 v = ((time >= {tstep - 4.5u}) && (time < {tstep - 0.5u})) || ((time >= {tstep + tsettle}) && (time < {tstep + tsettle + 4u})) ? 1 : 0
+
+* KLU is the sparse solver: the same figures (0.006 dB apart at tt, code 5),
+* a third of the default solver's factor time
+.options klu
+.tran 2n {tend} 0 20n
 
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn inps inns ens win code
-tran 2n 46.5u 0 20n
+run
 let vod  = v(outp) - v(outn)
 let vid  = v(inps) - v(inns)
 let en   = v(ens)

@@ -40,7 +40,12 @@ cln   outn 0 2p
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
 * averaging window
-vwin  win 0 pwl(0 0 3.999u 0 4u 1 11.999u 1 12u 0)
+* The marker is a B source, so its edges put no breakpoints into the solver.
+bwin  win 0 v = (time >= 4u) && (time < 12u) ? 1 : 0
+
+* KLU is the sparse solver: the same figures, a third of the default solver's
+* factor time
+.options klu
 
 .control
 set wr_singlescale

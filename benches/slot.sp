@@ -30,8 +30,8 @@ rlsel lsls lsel 1k
 * sense input, +15 mV then -15 mV at the input common mode vicm (a row may
 * set it at either end of the input common-mode range)
 .param vicm = 0.9
-vinp  inps 0 pwl(0 {vicm + 0.0075} 68u {vicm + 0.0075} 68.01u {vicm - 0.0075})
-vinn  inns 0 pwl(0 {vicm - 0.0075} 68u {vicm - 0.0075} 68.01u {vicm + 0.0075})
+vinp  inps 0 pwl(0 {vicm + 0.0075} 68.5u {vicm + 0.0075} 68.51u {vicm - 0.0075})
+vinn  inns 0 pwl(0 {vicm - 0.0075} 68.5u {vicm - 0.0075} 68.51u {vicm + 0.0075})
 rinp  inps inp 1k
 rinn  inns inn 1k
 
@@ -41,9 +41,19 @@ cln   outn 0 2p
 
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* averaging windows: 60 us after enable, then 12 us after the input step
-* (four whole periods each; the step settles to 0.1% in about 9 us at tt)
-vwin  win 0 pwl(0 0 63.999u 0 64u 1 67.999u 1 68u 0 79.999u 0 80u 1 83.999u 1 84u 0)
+* averaging windows: 60 us after enable, then 11.5 us after the input step
+* (four whole periods each; the step settles to 0.1% in about 9 us at tt); the
+* step comes 0.5 us after the first window, as its edge is read between time
+* points
+* The marker is a B source, so its edges put no breakpoints into the solver.
+bwin  win 0 v = ((time >= 64u) && (time < 68u)) || ((time >= 80u) && (time < 84u)) ? 1 : 0
+
+* The slot's wake-up figure is judged at 0.1%, so ten times the default
+* tolerance: at reltol 1e-3 the slot at ss, 1.62 V, -40 C with res and cap low
+* read period averages wandering by 0.5% and no wake-up at all, where 1e-4 read
+* them within 0.05% from 32 us. KLU is the sparse solver: the same figures, a
+* third of the default solver's factor time.
+.options reltol=1e-4 klu
 
 .control
 set wr_singlescale

@@ -51,7 +51,12 @@ xdut  vramp 0 inp inn ref clk enr test lsel g0 g1 g2 outp outn reapia
 * averaging window for the amplifier on the ramped supply, four whole periods
 * after the bias-good release (at tt the output leaves zero at 21 us and is
 * within 0.1% of its final average from 31 us)
-vwin  win 0 pwl(0 0 39.999u 0 40u 1 43.999u 1 44u 0)
+* The marker is a B source, so its edges put no breakpoints into the solver.
+bwin  win 0 v = (time >= 40u) && (time < 44u) ? 1 : 0
+
+* KLU is the sparse solver: the same figures, a third of the default solver's
+* factor time
+.options klu
 
 .control
 set wr_singlescale

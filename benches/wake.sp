@@ -13,8 +13,9 @@ rref  refs ref 10
 vclk  clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk  clks clk 100
 
-* enable at 2 us, gain code 5, test mode off
-ven   ens  0 pwl(0 0 2u 0 2.002u {vdd})
+* enable at 0.5 us (the sleep state is the operating point), gain code 5, test
+* mode off
+ven   ens  0 pwl(0 0 0.5u 0 0.502u {vdd})
 ren   ens  en 1k
 vg0   g0s  0 {vdd}
 vg1   g1s  0 0
@@ -41,16 +42,19 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
 * final value window, 60 to 64 us after enable: the wake-up time is read up to
 * its end, so a time up to the 60 us row is seen with whole periods after it
-vwin  win 0 pwl(0 0 61.999u 0 62u 1 65.999u 1 66u 0)
+* The marker is a B source, so its edges put no breakpoints into the solver.
+bwin  win 0 v = (time >= 60.5u) && (time < 64.5u) ? 1 : 0
 
 * figure judged at 0.1% or at the offset level, so ten times the default tolerance
-.options reltol=1e-4
+* KLU is the sparse solver: the same figures, a third of the default solver's
+* factor time
+.options reltol=1e-4 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn inps inns ens win
-tran 2n 66.5u 0 20n
+tran 2n 65u 0 20n
 let vod = v(outp) - v(outn)
 let vid = v(inps) - v(inns)
 let en  = v(ens)

@@ -228,6 +228,30 @@ default tolerance. The offset then moves by at most 0.31 uV at ten times tighter
 `make tol` shows this on each change. The deck costs about a third of its time at 1e-4
 (nominal tt on a loaded machine: 72 s against 214 s of CPU).
 
+**Chop offset off by 46 uV at the default tolerance, with the new capnet.** After the
+bootstrapped switches and the phase latch, mismatch sample 1 at tt (extracted core,
+the chop deck of commit 130239a, runs in build/ofs) read 57.8 uV at reltol 1e-3 with
+the 10 ns step limit, and `make tol`'s earlier check (0.31 uV) no longer held:
+
+| Run of sample 1 | Offset, 28 to 31 us | Period averages, 20 to 31 us |
+|---|---|---|
+| 1e-3, 10 ns, pwl window marker (the deck) | 57.80 uV | 36.5 rising to 62.9, then 61.8, 57.8, 53.9 |
+| 1e-3, 10 ns, no marker | 63.16 uV | 36.5 rising to 63.2 |
+| 1e-3, 10 ns, pwl marker, KLU | 57.80 uV | as the deck |
+| 1e-4, 10 ns, pwl marker | 11.54 uV | 12.6, then 11.3 to 12.2 |
+| 1e-4, 10 ns, no marker | 11.12 uV | as above |
+| 1e-4, 10 ns, B-source marker, KLU | 11.50 uV | as above |
+| 1e-4, 20 ns, B-source marker, KLU | 11.43 uV | as above |
+
+Cause: at 1e-3 the floating vg charge drifts after the reset (46 uV in that sample,
+where a tenth of the limit is 5 uV), and the window marker's own breakpoints at
+28 us moved the offset by a further 9 uV. Fix: the chop deck runs at 1e-4 (and
+`make tol` reruns it at 1e-5), every window marker is a B source (no breakpoints),
+the step limit is 20 ns (11.43 against 11.50 uV), and KLU solves the matrix (the
+same 57.80 uV at 1e-3; 324 s against 562 s for the run at 1e-4, on the same loaded
+machine). The earlier
+sigma of 18.6 uV came from the 1e-3 deck and is void.
+
 ## Layout
 
 **Drawn core behind the netlist, twice.** `signoff extract` failed LVS after the
