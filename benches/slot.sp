@@ -48,12 +48,12 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 * The marker is a B source, so its edges put no breakpoints into the solver.
 bwin  win 0 v = ((time >= 64u) && (time < 68u)) || ((time >= 80u) && (time < 84u)) ? 1 : 0
 
-* The slot's wake-up figure is judged at 0.1%, so ten times the default
-* tolerance: at reltol 1e-3 the slot at ss, 1.62 V, -40 C with res and cap low
-* read period averages wandering by 0.5% and no wake-up at all, where 1e-4 read
-* them within 0.05% from 32 us. KLU is the sparse solver: the same figures, a
-* third of the default solver's factor time.
-.options reltol=1e-4 klu
+* The default tolerance: the slot's gain error is judged at 0.3 dB. Its wake-up
+* time is not read here but by the wake bench at 1e-4: at 1e-3 the slot at ss,
+* 1.62 V, -40 C with res and cap low read period averages wandering by 0.5%,
+* where 1e-4 read them within 0.05% from 32 us. KLU is the sparse solver: the
+* same figures, a third of the default solver's factor time.
+.options klu
 
 .control
 set wr_singlescale

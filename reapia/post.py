@@ -74,12 +74,13 @@ def code_gain(table):
 # ---- benches ------------------------------------------------------------------
 
 def slot(table):
+    """Gain error and supply current of one slot. Its wake-up time is the wake
+    bench's: the slot deck runs at the default tolerance, where period averages
+    wander by up to 0.5% (design failures)."""
     time = m.column(table, "time")
-    spans = windows(table)
-    start, periods = spans[0]
+    start, periods = windows(table)[0]
     return {
         "gain_error_db": m.worst(gain_errors(table, 32)),
-        "t_wake_us": wake_time(table, start, periods) * 1e6,
         "i_active_ua": m.window_average(time, m.column(table, "ivdd"), start, periods) * 1e6,
     }
 

@@ -43,22 +43,46 @@ def test_windows_found_with_whole_periods():
     assert spans[1][1] == 15
 
 
+def wake_table(tau=1.5e-6, t_enable=0.5e-6, vin=0.015, stop=65e-6):
+    """The wake deck's timeline: enable at 0.5 us, final window 60 to 64 us after it."""
+    time = np.linspace(0, stop, int(stop / 10e-9) + 1)
+    after = np.clip(time - t_enable, 0, None)
+    vod = 32 * vin * (1 - np.exp(-after / tau))
+    ripple = 0.01 * np.where((time % T) < T / 2, 1, -1)
+    return {
+        "time": time,
+        "vod": vod + np.where(time > t_enable, ripple, 0),
+        "vid": np.full_like(time, vin),
+        "en": np.where(time > t_enable, 1.8, 0.0),
+        "win": ((time > 60.5e-6) & (time < 64.5e-6)).astype(float),
+    }
+
+
 def test_slot_figures_known_answers():
     figures = post.slot(slot_table(gain_factor=0.99))
     assert figures["gain_error_db"] == pytest.approx(20 * math.log10(0.99), abs=2e-3)
     assert figures["i_active_ua"] == pytest.approx(90.0, rel=1e-3)
-    # wake: 0.1% of final by per-period averages, about 7 tau of 1.5 us
-    assert 9.0 < figures["t_wake_us"] < 12.0
 
 
 def test_slot_gain_error_catches_a_factor_of_two():
     assert post.slot(slot_table(gain_factor=0.5))["gain_error_db"] == pytest.approx(-6.02, abs=0.01)
 
 
+def test_wake_time_known_answer():
+    # 0.1% of final by per-period averages, about 7 tau of 1.5 us after enable
+    assert 9.0 < post.wake(wake_table())["t_wake_us"] < 12.0
+
+
 def test_slow_settling_shows_in_wake_time():
-    fast = post.slot(slot_table(tau=1.5e-6))["t_wake_us"]
-    slow = post.slot(slot_table(tau=3e-6))["t_wake_us"]
+    fast = post.wake(wake_table(tau=1.5e-6))["t_wake_us"]
+    slow = post.wake(wake_table(tau=3e-6))["t_wake_us"]
     assert slow == pytest.approx(2 * fast, rel=0.15)
+
+
+def test_wake_time_counts_from_the_enable_edge():
+    early = post.wake(wake_table(t_enable=0.5e-6))["t_wake_us"]
+    late = post.wake(wake_table(t_enable=2.5e-6))["t_wake_us"]
+    assert early == pytest.approx(late, abs=1.0)
 
 
 def test_chop_offset_and_ripple():
@@ -118,7 +142,7 @@ def test_command_prints_figures(tmp_path, capsys):
         np.savetxt(handle, rows)
     assert post.main(["slot", "--dir", str(tmp_path), "--plot", str(tmp_path / "slot.png")]) == 0
     printed = capsys.readouterr().out
-    assert "gain_error_db = " in printed and "t_wake_us = " in printed
+    assert "gain_error_db = " in printed and "i_active_ua = " in printed
     assert (tmp_path / "slot.png").stat().st_size > 1000
 
 

@@ -38,7 +38,7 @@ The top level `reapia` in `netlist/reapia.spice` has these ports.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | differential sense voltage, through 1 kOhm a side; input common mode meant 0.3 to 1.1 V, not yet held at its low end (see below) |
+| inp, inn | input | differential sense voltage, through 1 kOhm a side; input common mode 0.3 to 1.1 V (see below) |
 | ref | input | 1.2 V reference for the ladder |
 | clk | input | 1 MHz chop clock |
 | en | input | enable; low is sleep |
@@ -55,15 +55,16 @@ Magic) and every whole-amplifier bench simulates its extracted netlist (capacita
 only); the other blocks are simulated from their schematics, with no wire loads of
 their own.
 
-**Input common-mode range.** The sense inputs are meant to sit anywhere from 0.3 V to
-1.1 V (each pin within 0 to 1.4 V at gain-1 full scale); no switch junction is forward
+**Input common-mode range.** The sense inputs may sit anywhere from 0.3 V to 1.1 V
+(each pin within 0 to 1.4 V at gain-1 full scale); no switch junction is forward
 biased at rest there. The project's rows function_cm_low and function_cm_high run the
-slot at both ends at tt in every sign-off run: 1.1 V holds (+0.034 dB), 0.3 V does not
-(-2.28 dB, pending). At ss_cold the range does not hold either:
-the gain bench at code 5 (extracted core, `signoff sim ... gain --corner ss_cold
---at vicm=...`) gives -2.0 dB at 0.3 V, -0.04 dB at 0.5 V, -30 dB at 0.7 V, +0.04 dB
-at 0.9 V and +0.02 dB at 1.1 V, because some bootstrapped unit selects fail to turn
-on (pending input_cm_ss_cold); at ss_hot 0.3 and 1.1 V give -0.02 and +0.05 dB.
+slot at both ends at tt in every sign-off run. Before the switches' release was taken
+from the clock (design failures, bootstrapped switches that never turned on), the
+low end failed: -2.28 dB at 0.3 V at tt, and -2.0 and -30 dB at 0.3 and 0.7 V at
+ss_cold (gain bench, code 5). After it (`signoff sim`, extracted core, runs of commit
+130239a): gain bench at code 5 at tt 0.3 V -0.008 dB, at ss_cold 0.3 V +0.013 dB
+and 0.7 V -0.009 dB; the slot at tt (deck of commit de65441) -0.025 dB at 0.3 V and
++0.004 dB at 1.1 V.
 
 ## 3. Results
 
@@ -172,7 +173,7 @@ main commands work on a fresh machine by themselves.
 
 | Command | What it does |
 |---|---|
-| `make slot` | the main job: one measurement slot at tt, printing the gain error, wake-up time and supply current, and writing `build/slot_tt.png` with both outputs |
+| `make slot` | the main job: one measurement slot at tt, printing the gain error and the supply current, and writing `build/slot_tt.png` with both outputs (the wake-up time is the wake bench's, at ten times the default tolerance) |
 | `make test` | the unit tests of the measurements, then the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make layout` | draws the core in Magic from `layout/core.tcl` into build/layout; `make layout-plot` also rewrites `doc/core_layout.png` |
 | `make tol` | the chop bench (mismatch sample 1, tt) and the wake bench (ss_cold) rerun at ten times tighter tolerance; fails if a figure moves by a tenth of its limit |

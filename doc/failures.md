@@ -252,6 +252,17 @@ same 57.80 uV at 1e-3; 324 s against 562 s for the run at 1e-4, on the same load
 machine). The earlier
 sigma of 18.6 uV came from the 1e-3 deck and is void.
 
+**The slot's own wake-up figure wandered.** At the crossing ss, 1.62 V, -40 C with res
+and cap low, the slot deck at the default tolerance (after the switch-release fix)
+read period averages wandering by 0.5% around 0.486 V for 40 us, so its post found
+no wake-up at all and the run gave no figure; at the other crossings the same figure
+read 54 to 60 us, and 60 us at tt with 0.3 V in, where the wake bench reads 24 to
+31 us at the sign-off corners. The same run at reltol 1e-4
+(build/f3t) settled within 0.05% from 32 us: +0.004 dB, wake-up 27 us. Cause: a
+figure judged at 0.1% from a deck at 1e-3. Fix: the slot prints its gain error and
+supply current only, and the wake-up time is the wake bench's, at 1e-4 (a slot at
+1e-4 took about 17 minutes a run on the loaded machine, against the CI budget).
+
 ## Layout
 
 **Drawn core behind the netlist, twice.** `signoff extract` failed LVS after the
