@@ -146,12 +146,30 @@ duty: $(HEADER) $(VENV)/installed
 # the gate of one device (or one side's units) of a matched pair; the offset per
 # mV is read against the copy with no source, and the share is that figure times
 # sigma(Vt) of one side times sqrt(2), from the kit's Avt over sqrt(W L)
+# A case whose instances hold a slash names a path from the file's own
+# subcircuit down to one device (xap/xs5/xm: the array xap, its select xs5, that
+# select's xm; each step a regular expression, whose matches at one step are
+# instances of one subcircuit): each subcircuit on the path is copied under the
+# name NAME_sens, the matched devices in the last copy get the source, and only
+# the matched instances point at the copies, so the other members of the pair
+# keep the original; units counts the devices so reached on one side. A
+# boot cap (type c) gets no source: its width grows by 1% of its drawn width
+# plus the kit's MIM edge (0.15 um), so its capacitance grows by exactly 1%, and
+# its row reads offset per 1% of C and sigma(C) in %, from the kit's MIM
+# matching over sqrt(W L) of the drawn width and length plus that edge.
+# Kit values (models_global.spice, matching constants): nfet 3.356, pfet 5.856,
+# low-Vt nfet 5.456, low-Vt pfet 10.89 mV um; MIM 4.7e-3 um (0.47% um); MIM edge
+# (parameters_cap_nom.spice, sw_cap_mim_dw) 0.15 um.
 SENSDIR  ?= build/sens
 SENSNET  ?= netlist
 SENSJOBS ?= 3
 AVT_N    := 3.36
 AVT_P    := 5.86
-# case:file:instances (regular expression):gate net:n or p
+AVT_NL   := 5.46
+AVT_PL   := 10.89
+AC_MIM   := 0.47
+MIM_DW   := 0.15
+# case:file:instances (regular expression, or a path):gate net:n, p, nl, pl or c
 SENSCASES := \
 	none:reapia_ota:-:-:n \
 	input_pair:reapia_ota:xm1:vgp:n \
@@ -161,13 +179,80 @@ SENSCASES := \
 	nmos_sinks:reapia_ota:xm9_[0-9]+:ns:n \
 	input_cascode:reapia_ota:xm11:vbc:n \
 	ch3_switch:reapia_ota:xs1:qb:p \
-	cmfb_sense:reapia_cmfb:xma2:vcm:n
+	cmfb_sense:reapia_cmfb:xma2:vcm:n \
+	ch1_pin_a:reapia_capnet:xch1/xm:g:n \
+	ch1_pin_b:reapia_capnet:xch3/xm:g:n \
+	ch1_boot_a:reapia_capnet:xch1/xcb:-:c \
+	ch2_nfet_a:reapia_capnet:xcf1/xn:on:nl \
+	ch2_pfet_a:reapia_capnet:xcf1/xp:onb:pl \
+	ch2_nfet_b:reapia_capnet:xcf2/xn:on:nl \
+	ch2_pfet_b:reapia_capnet:xcf2/xp:onb:pl \
+	select_5:reapia_capnet:xap/xs5/xm:g:n \
+	feedback_cap:reapia_capnet:xfp/xc:-:c \
+	input_caps:reapia_capnet:xap/xu[0-9a-z]+/xc:-:c
 sens: $(HEADER) $(VENV)/installed
 	@rm -rf $(SENSDIR) && mkdir -p $(SENSDIR)
 	@for c in $(SENSCASES); do \
 	    set -- $$(echo "$$c" | tr : ' '); d=$(SENSDIR)/$$1; \
 	    mkdir -p $$d/net; cp $(SENSNET)/*.spice $$d/net/; cp benches/spiceinit $$d/.spiceinit; \
-	    if [ $$1 != none ]; then \
+	    case $$3 in */*) \
+	        awk -v path=$$3 -v gate=$$4 -v type=$$5 -v top=$$2 -v dw=$(MIM_DW) -v out=$$d/devices.txt ' \
+	            { line[NR] = $$0; code = $$0; sub(/;.*/, "", code); nf[NR] = split(code, f, " "); \
+	              for (i = 1; i <= nf[NR]; i++) field[NR, i] = f[i] } \
+	            /^\.subckt/ { cur = $$2; first[cur] = NR } \
+	            /^\.ends/ && cur != "" { last[cur] = NR; cur = "" } \
+	            END { \
+	                depth = split(path, p, "/"); sub_[0] = top; \
+	                if (!(top in last)) { print "no subcircuit " top > "/dev/stderr"; exit 1 } \
+	                units = 1; \
+	                for (k = 1; k <= depth; k++) { \
+	                    count = 0; \
+	                    for (i = first[sub_[k - 1]] + 1; i < last[sub_[k - 1]]; i++) \
+	                        if (field[i, 1] ~ "^(" p[k] ")$$") { at[i] = k; count++; dev = i; \
+	                            if (k < depth && sub_[k] != "" && field[i, nf[i]] != sub_[k]) { \
+	                                print p[k] " names two subcircuits" > "/dev/stderr"; exit 1 } \
+	                            if (k < depth) sub_[k] = field[i, nf[i]] } \
+	                    if (!count) { print "no " p[k] " in " sub_[k - 1] > "/dev/stderr"; exit 1 } \
+	                    if (k < depth && !(sub_[k] in last)) { print "no subcircuit " sub_[k] > "/dev/stderr"; exit 1 } \
+	                    units *= count; \
+	                } \
+	                w = 0; l = 0; m = 1; \
+	                for (i = 2; i <= nf[dev]; i++) { \
+	                    if (field[dev, i] ~ /^w=/) { w = substr(field[dev, i], 3); wat = i } \
+	                    if (field[dev, i] ~ /^l=/) l = substr(field[dev, i], 3); \
+	                    if (field[dev, i] ~ /^mult=/) m = substr(field[dev, i], 6); \
+	                } \
+	                if (!(w > 0 && l > 0)) { print "no w and l on " path > "/dev/stderr"; exit 1 } \
+	                area = (type == "c" ? (w + dw) * (l + dw) : w * l) * m * units; \
+	                for (i = first[sub_[depth - 1]] + 1; i < last[sub_[depth - 1]]; i++) if (at[i] == depth) { \
+	                    if (field[i, 2 + (type != "c")] == "") { print "no device line " i > "/dev/stderr"; exit 1 } \
+	                    if (type == "c") { for (j = 2; j <= nf[i]; j++) if (field[i, j] ~ /^w=/) \
+	                        field[i, j] = "w=" sprintf("%.6g", substr(field[i, j], 3) + 0.01 * (substr(field[i, j], 3) + dw)) } \
+	                    else if (field[i, 3] != gate) { print path " has no gate " gate > "/dev/stderr"; exit 1 } \
+	                    else field[i, 3] = "sens_" gate } \
+	                for (i = 1; i <= NR; i++) \
+	                    if (at[i] == 1) print join(i, sub_[1] "_sens"); else print line[i]; \
+	                for (k = 1; k < depth; k++) { \
+	                    field[first[sub_[k]], 2] = sub_[k] "_sens"; print join(first[sub_[k]], ""); \
+	                    for (i = first[sub_[k]] + 1; i < last[sub_[k]]; i++) \
+	                        if (at[i] == k + 1 && k + 1 < depth) print join(i, sub_[k + 1] "_sens"); \
+	                        else if (at[i] == depth) print join(i, ""); else print line[i]; \
+	                    if (k == depth - 1 && type != "c") print "vsens  sens_" gate " " gate " 1m"; \
+	                    print ".ends"; \
+	                } \
+	                print units, area, w "/" l > out; \
+	            } \
+	            function join(i, name,   j, s) { \
+	                if (name != "") field[i, nf[i]] = name; s = field[i, 1]; \
+	                for (j = 2; j <= nf[i]; j++) s = s " " field[i, j]; return s }' \
+	            $(SENSNET)/$$2.spice > $$d/net/$$2.spice || { echo "sens: $$1 not inserted"; exit 1; }; \
+	        n=$$(echo $$3 | tr / ' ' | wc -w); \
+	        [ $$(grep -c '^\.subckt [a-z0-9_]*_sens ' $$d/net/$$2.spice) = $$((n - 1)) ] && \
+	        grep -q "^$${3%%/*} .*_sens$$" $$d/net/$$2.spice && \
+	        { [ $$5 = c ] || grep -q "^vsens  sens_$$4 $$4 1m" $$d/net/$$2.spice; } && \
+	        { [ $$5 != c ] || ! cmp -s $(SENSNET)/$$2.spice $$d/net/$$2.spice; } || \
+	            { echo "sens: $$1 not inserted"; exit 1; } ;; \
+	    *) if [ $$1 != none ]; then \
 	        awk -v pattern="^($$3)$$" -v gate=$$4 -v out=$$d/devices.txt ' \
 	            $$1 ~ pattern && $$3 == gate { \
 	                w = 0; l = 0; k = 1; \
@@ -182,7 +267,7 @@ sens: $(HEADER) $(VENV)/installed
 	            { print } \
 	            END { print n, area, wl > out }' $(SENSNET)/$$2.spice > $$d/net/$$2.spice; \
 	        grep -q "^vsens  sens_$$4 $$4 1m" $$d/net/$$2.spice || { echo "sens: $$1 not inserted"; exit 1; }; \
-	    fi; \
+	    fi ;; esac; \
 	    sed -e 's|^.include ../netlist/reapia.spice|.include $(CURDIR)/$(HEADER)\n.include net/reapia.spice|' \
 	        benches/chop.sp > $$d/chop.sp; \
 	    grep -q '^\.options.*reltol=1e-[4-9]' $$d/chop.sp || \
@@ -197,14 +282,21 @@ sens: $(HEADER) $(VENV)/installed
 	    offset=$$($(PYTHON) -m reapia.post chop --dir $(SENSDIR)/$$1 | sed -n 's/^offset_uv = //p'); \
 	    [ -n "$$offset" ] || { echo "sens: no offset for $$1"; exit 1; }; \
 	    if [ $$1 = none ]; then echo "$$1 $$offset 0 0 -"; \
-	    else echo "$$1 $$offset $$(cat $(SENSDIR)/$$1/devices.txt) $$5"; fi; \
-	done | awk -v avtn=$(AVT_N) -v avtp=$(AVT_P) ' \
-	    $$1 == "none" { base = $$2; printf "offset with no source: %.2f uV\n", base; \
+	    else [ -s $(SENSDIR)/$$1/devices.txt ] || { echo "sens: no device sizes for $$1"; exit 1; }; \
+	        echo "$$1 $$offset $$(cat $(SENSDIR)/$$1/devices.txt) $$5"; fi; \
+	done > $(SENSDIR)/figures.txt
+	@awk -v cases=$(words $(SENSCASES)) -v avtn=$(AVT_N) -v avtp=$(AVT_P) -v avtnl=$(AVT_NL) -v avtpl=$(AVT_PL) -v acmim=$(AC_MIM) ' \
+	    BEGIN { avt["n"] = avtn; avt["p"] = avtp; avt["nl"] = avtnl; avt["pl"] = avtpl; avt["c"] = acmim } \
+	    $$1 == "none" { base = $$2; seen = 1; printf "offset with no source: %.2f uV\n", base; \
 	        printf "%-14s %5s %10s %14s %16s %10s\n", "device", "units", "W/L", "offset uV/mV", "sigma(Vt) mV", "share uV"; next } \
-	    { per = $$2 - base; sigma = ($$6 == "p" ? avtp : avtn) / sqrt($$4); \
+	    !seen || !($$6 in avt) || !($$4 > 0) { print "sens: no base or no sizes before " $$1; bad = 1; exit 1 } \
+	    { per = $$2 - base; sigma = avt[$$6] / sqrt($$4); caps += ($$6 == "c"); \
 	      share = (per < 0 ? -per : per) * sigma * sqrt(2); sum += share * share; \
 	      printf "%-14s %5d %10s %14.2f %16.3f %10.2f\n", $$1, $$3, $$5, per, sigma, share } \
-	    END { printf "root sum of squares of the shares: %.1f uV\n", sqrt(sum) }' | tee $(SENSDIR)/table.txt
+	    END { if (bad) exit 1; if (NR != cases) { print "sens: " NR " figures, " cases " expected"; exit 1 }; \
+	        if (caps) print "(type c rows: offset uV per 1% of C, sigma(C) in %)"; \
+	        printf "root sum of squares of the shares: %.1f uV\n", sqrt(sum) }' \
+	    $(SENSDIR)/figures.txt > $(SENSDIR)/table.txt; st=$$?; cat $(SENSDIR)/table.txt; exit $$st
 
 # the drawn core: layout/core.tcl in Magic (batch) writes build/layout/
 # reapia_core.gds and .mag, which signoff/core.toml reads

@@ -263,6 +263,13 @@ figure judged at 0.1% from a deck at 1e-3. Fix: the slot prints its gain error a
 supply current only, and the wake-up time is the wake bench's, at 1e-4 (a slot at
 1e-4 took about 17 minutes a run on the loaded machine, against the CI budget).
 
+**`make sens` did not fail on a missing figure.** Found by reading the target, not in
+a run: the loop that read each case's offset was piped into the table's awk and
+`tee`, so its `exit 1` ended only the loop's subshell and the target's status was
+tee's. Fix: the figures go to build/sens/figures.txt first and the table is built
+from that file; the target fails on a missing figure or size, an unknown device type
+or a row count other than the case count.
+
 ## Layout
 
 **Drawn core behind the netlist, twice.** `signoff extract` failed LVS after the
