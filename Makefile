@@ -104,7 +104,8 @@ tol: $(VENV)/installed layout
 	[ $$failed = 0 ] || { tail -n 20 $(TOLDIR)/*_tight/run.log; echo "tol: ngspice failed"; exit 1; }
 	@for c in $(TOLCASES); do \
 	    set -- $$(echo $$c | tr : ' '); \
-	    run=$$(ls -d $(TOLDIR)/$$1/spec/$$1/$$2*); \
+	    if [ $$3 = 0 ]; then run=$(TOLDIR)/$$1/spec/$$1/$$2; else run=$(TOLDIR)/$$1/spec/$$1/$$2_sample_$$3; fi; \
+	    [ -d $$run ] || { echo "tol: no run in $$run"; exit 1; }; \
 	    a=$$($(PYTHON) -m reapia.post $$1 --dir $$run | sed -n "s/^$$5 = //p"); \
 	    b=$$($(PYTHON) -m reapia.post $$1 --dir $(TOLDIR)/$${1}_tight | sed -n "s/^$$5 = //p"); \
 	    [ -n "$$a" ] && [ -n "$$b" ] || { echo "tol: no $$5 for $$1"; exit 1; }; \
