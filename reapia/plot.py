@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt
 from . import measure as m
 
 
-def plot_outputs(table, path, title="Measurement slot at tt, schematic"):
+def plot_outputs(table, path, title="Measurement slot at tt"):
     time = m.column(table, "time") * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=90)
     top.plot(time, m.column(table, "voutp"), label="outp", linewidth=0.8)

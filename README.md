@@ -70,26 +70,29 @@ and 0.7 V -0.009 dB; the slot at tt (deck of commit de65441) -0.025 dB at 0.3 V 
 
 The table below gives every row of the locked limits and the project's own rows, as
 judged by the last whole `signoff run signoff/reapia.toml`, run by `.ci/run` on a clean
-clone of commit ded6378 (47 minutes (2,820 s)). Every whole-amplifier figure comes from the
-extracted core (capacitance only, `make layout`) with the other blocks as schematics;
-no figure comes from the model. Each figure is the worst over the corners run. The run
-ended SIGNOFF FAIL, on function_cm_low alone (every other failing item was on the pending list); that row is now on the pending list, and the full CI was not rerun after that change. `signoff run signoff/core.toml` in the same CI run ended SIGNOFF
-PASS: zero DRC errors in KLayout and Magic, LVS matching 143 devices and 12 ports,
-11,034 um2, 1,236 fF of wiring, the core's open-loop DC gain 82.8 dB at ss_hot (row
-core_dc_gain, at least 80 dB, extracted) and its layout fault caught by LVS.
+clone of commit 81950b2 with an empty HOME (61 minutes, 3,648 s, on 8 cores). Every
+whole-amplifier figure comes from the extracted core (capacitance only, `make layout`)
+with the other blocks as schematics; no figure comes from the model. Each figure is
+the worst over the corners run. The run ended SIGNOFF OPEN: every failing item is on
+the pending list (the model, the sequencer, its test mode and its flow, issue 7's
+parts). `signoff run signoff/core.toml` in the same CI run ended SIGNOFF PASS: zero
+DRC errors in KLayout and Magic, LVS matching 143 devices and 12 ports, 11,034 um2,
+1,236 fF of wiring, the core's open-loop DC gain 82.8 dB at ss_hot (row core_dc_gain,
+at least 80 dB, extracted) and its layout fault caught by LVS. Later commits change
+only documents and the slot plot's title (it said schematic).
 
 | Row | Figure | Worst | Limit | Corners run | Status |
 |---|---|---|---|---|---|
-| gain_error | gain.gain_error_db | +0.046 dB (ss_cold, code 4); tt -0.011 to +0.015 | -0.3 to 0.3 dB | all four, codes 0 to 5 | met |
-| offset | chop.offset_uv | -52.9 to +58.5 uV (mean +/- 3 sigma, sigma 18.6) | -50 to 50 uV | tt, 30 samples | pending: spread added with the new switches or the extracted core, not yet separated |
-| ripple | chop.ripple_mv | 41.3 mV (mean + 3 sigma) | at most 50 mV | tt, 30 samples | met |
+| gain_error | gain.gain_error_db | +0.050 dB (ss_cold, code 4); tt -0.023 to +0.027 | -0.3 to 0.3 dB | all four, codes 0 to 5 | met |
+| offset | chop.offset_uv | -37.5 to +38.0 uV (mean +/- 3 sigma, sigma 12.6, reltol 1e-4) | -50 to 50 uV | tt, 30 samples | met; the deck's tolerance is in question (pending offset_tolerance) |
+| ripple | chop.ripple_mv | 39.8 mV (mean + 3 sigma) | at most 50 mV | tt, 30 samples | met |
 | noise | noise.vn_nv_rthz | 23.8 nV/rtHz (ff_hot); tt 22.0 | at most 30 | all four | met (estimate from .noise) |
-| wakeup | wake.t_wake_us | 31 us (ss_cold); tt 26, ss_hot 30, ff_hot 24 | at most 60 us | all four | met |
-| active_current | supply.i_active_ua | 101.4 uA | at most 120 uA | tt | met |
+| wakeup | wake.t_wake_us | 30 us (ss_cold); tt 26, ss_hot 29, ff_hot 23 | at most 60 us | all four | met |
+| active_current | supply.i_active_ua | 100.5 uA | at most 120 uA | tt | met |
 | sleep_current | sleep.i_sleep_na | 3.0 nA (ff_hot) | at most 200 nA | all four at 85 C | met |
 | phase_margin | pm.pm_deg | 89.7 deg (tt) | at least 60 deg | all four | met |
-| function_typical | slot.gain_error_db | -0.006 dB | -0.3 to 0.3 dB | tt | met |
-| function | slot.gain_error_db | +0.091 dB (ss_cold) | -0.3 to 0.3 dB | all four | met |
+| function_typical | slot.gain_error_db | -0.013 dB | -0.3 to 0.3 dB | tt | met |
+| function | slot.gain_error_db | +0.103 dB (ss_cold) | -0.3 to 0.3 dB | all four | met |
 | cm_phase_margin | cmpm.pm_deg | 77.9 deg (ss_cold) | at least 60 deg | all four | met |
 | bias_startup | startup.t_bias_us | 5.7 us (ss_cold) | at most 10 us | all four | met |
 | model_gain32 | model.gain32_delta_db | none | -0.05 to 0.05 dB | none | pending: model not built |
@@ -100,60 +103,67 @@ core_dc_gain, at least 80 dB, extracted) and its layout fault caught by LVS.
 | flow_setup_slack | flow.setup_slack_ns | none | at least 0 ns | none | pending: flow not built |
 | flow_hold_slack | flow.hold_slack_ns | none | at least 0 ns | none | pending: flow not built |
 | flow_violations | flow.violations | none | at most 0 | none | pending: flow not built |
-| offset_stretch | chop.offset_uv | -52.9 to +58.5 uV (mean +/- 3 sigma, sigma 18.6) | -20 to 20 uV | tt, 30 samples | stretch, missed |
-| wakeup_stretch | wake.t_wake_us | 31 us (ss_cold); tt 26, ss_hot 30, ff_hot 24 | at most 30 us | all four | stretch, missed at ss_cold (31 us), met at the other three |
-| supply_ramp_function (own row) | startup.ramp_gain_error_db | +0.096 dB (ss_cold); tt -0.004 | -0.3 to 0.3 dB | all four | met |
-| function_cm_low (own row) | slot.gain_error_db at vicm 0.3 V | -2.28 dB | -0.3 to 0.3 dB | tt | missed, pending (unit selects at a low input common mode) |
-| function_cm_high (own row) | slot.gain_error_db at vicm 1.1 V | +0.034 dB | -0.3 to 0.3 dB | tt | met |
+| offset_stretch | chop.offset_uv | -37.5 to +38.0 uV (mean +/- 3 sigma) | -20 to 20 uV | tt, 30 samples | stretch, missed |
+| wakeup_stretch | wake.t_wake_us | 30 us (ss_cold); tt 26, ss_hot 29, ff_hot 23 | at most 30 us | all four | stretch, met (30 us at ss_cold, at the bar) |
+| supply_ramp_function (own row) | startup.ramp_gain_error_db | +0.107 dB (ss_cold); tt -0.009 | -0.3 to 0.3 dB | all four | met |
+| function_cm_low (own row) | slot.gain_error_db at vicm 0.3 V | -0.028 dB | -0.3 to 0.3 dB | tt | met |
+| function_cm_high (own row) | slot.gain_error_db at vicm 1.1 V | +0.033 dB | -0.3 to 0.3 dB | tt | met |
 
 The planted faults are caught in the same run: the ladder's cut switch driven by en
 (tests/faults/ladder_cut_polarity.patch) by sleep_current, caught; the second
 input-pair cascode's gate on the NMOS cascode bias in the drawn core
 (tests/faults/core_cascode_gate.patch) by LVS.
 
-**CI time.** The clean-clone `.ci/run` (empty HOME, 8 cores) took 47 minutes (2,820 s) of wall time.
-The sum of all ngspice run times in it was 337 core-minutes (each run's
-log from its creation to its last write, summed over build/signoff), against the
-budget of 160 so that CI fits 120 minutes on 2 cores: the budget is not met. The
-sum was taken with all eight cores busy, which slows each run, but even the single-run
-times measured on a loaded machine during this issue (chop 2 to 3 minutes, wake 8 to
-9, slot 4 to 5, startup 5 to 6) add up to well over 160; the next cuts are the wake
-and startup decks and the chop samples' length.
+**CI time.** The clean-clone `.ci/run` above took 61 minutes (3,648 s) of wall time
+with signoff running four ngspice runs at once. The sum of all ngspice run times in it
+was 237 core-minutes over 95 runs (each run's log from its creation to its last
+write): chop 132 (30 samples at 4.4 minutes), gain 40 (24 runs), wake 27, slot 19,
+startup 14, the rest 4. That is over the budget of 160 core-minutes that keeps CI
+within 120 minutes on 2 cores. The run before (commit ded6378, eight runs at once)
+summed 337 core-minutes: four runs at once, KLU and shorter gain decks at gains 1 to
+8 cut the rest, and the chop deck's move to reltol 1e-4 (needed at the offset level,
+design failures) roughly doubled its own cost. Not met; the remaining lever is the
+chop deck (its reset and settling take 27 of its 41 simulated microseconds).
 
 **Other recorded runs** (plain ngspice or `signoff sim`, outside CI; each names the
-circuit it ran on):
-- Offset sensitivity (`make sens`, tt, schematic core, the first circuit's capnet):
-  root sum of the shares 78.9 uV in the first circuit, 9.2 uV with the input-pair
-  cascodes, the CH3 phase latch and the vss-referred cascode gate; table in the design
-  review, section 4.1. The 30-sample chop run of that OTA (schematic core, first
-  capnet) gave -26.9 to +31.6 uV.
-- Tolerance (design review C2), by hand on the circuit with the input-pair cascodes
-  and the extracted core: chop mismatch samples 1 and 2 moved by 0.31 and 0.08 uV from
-  reltol 1e-3 to 1e-4 at the 10 ns step limit (by 25 and 29 uV with a 20 ns limit);
-  wake at ss_cold read 30 us at 1e-4 with 20 ns or 10 ns steps. `make tol` repeats
-  this on any circuit; it was not run on the final one in this issue.
-- Resetting sampler (B1, `make sampler`, tt, schematic, the circuit with the input-pair
-  cascodes and the first capnet): -0.80 dB at gain 1 and -1.52 dB at gain 32, so the
-  ADC must use a tracking (charge-conserving or buffered) sampler.
-- Clock duty (S1, `make duty`, tt, schematic, 1 mV on one OTA input gate, final OTA and
-  the first capnet): -27.3, +4.1 and +35.5 uV at 49, 50 and 51% duty; the duty
-  tolerance is still open (pending clock_duty).
-- Crossings (`make crossings`, schematic, final circuit with the low-Vt CH2):
+circuit it ran on; "de65441" is the circuit and decks of that commit, which later
+commits change only in the slot's figures, `make tol` and documents):
+- Offset sensitivity (`make sens`, tt, schematic core, reltol 1e-4, no mismatch): the
+  OTA's shares sum to 9.2 uV (78.9 uV in the first circuit), the capnet's switches and
+  caps to 2.4 uV, all devices to 9.5 uV (design review, sections 4.1 and 4.2, on
+  130239a). The no-source run with the extracted core reads -2.71 uV against -0.00 uV.
+- 30-sample chop run (`signoff sim ... chop --samples 30`, de65441, extracted core,
+  reltol 1e-4): offset -37.5 to +38.0 uV at mean +/- 3 sigma (sigma 12.6 uV), ripple
+  39.8 mV at mean + 3 sigma; the CI run repeats it (table above).
+- Tolerance (`make tol`, de65441): chop sample 1 offset 11.43 uV at the deck's 1e-4,
+  -23.92 uV at 1e-5 (fails the tenth-of-the-limit rule), 10.7 uV at 1e-6 (by hand);
+  its ripple 5.49 and 8.36 mV (holds); wake at ss_cold 30 and 30 us (holds). The 1e-5
+  run held a different output through the reset; pending offset_tolerance.
+- Resetting sampler (B1, `make sampler`, tt, schematic, de65441): -0.57 dB at gain 1
+  and -1.35 dB at gain 32, so the ADC must use a tracking (charge-conserving or
+  buffered) sampler.
+- Clock duty (S1, `make duty`, tt, schematic, 1 mV on one OTA input gate, de65441):
+  -26.9, +4.3 and +35.5 uV at 49, 50 and 51% duty; the duty tolerance is still open
+  (pending clock_duty).
+- Boot-cell stress (review F9, gain deck at ff_hot, code 5, inputs at 1.1 V, nodes
+  saved by hand, 6 us): the cascodes xnc see at most 1.11 V drain-source; pending
+  switch_stress.
+- Crossings (`make crossings`, schematic, on the circuit before the switch-release
+  fix, slot at the default tolerance):
 
 | Crossing | slot gain error | slot supply | pm | cmpm | bias start | ramp gain error | sleep |
 |---|---|---|---|---|---|---|---|
 | ss, 1.98 V, -40 C, res/cap high | +0.033 dB | 71.5 uA | 89.8 deg | 79.3 deg | 4.9 us | +0.026 dB | 1.29 nA |
 | ff, 1.62 V, 85 C, res/cap low | -0.055 dB | 136.3 uA | 90.0 deg | 77.7 deg | 4.4 us | -0.062 dB | 2.68 nA |
 | ff, 1.98 V, 85 C, res/cap high | -0.013 dB | 105.2 uA | 89.8 deg | 81.3 deg | 3.9 us | +0.003 dB | 3.06 nA |
-| ss, 1.62 V, -40 C, res/cap low | fails: gain 1 at code 5 | | 89.9 deg | 73.6 deg | 5.6 us | +0.110 dB | 0.88 nA |
+| ss, 1.62 V, -40 C, res/cap low | gain 1 at code 5 before the fix; +0.004 dB after it (130239a, reltol 1e-4) | 90.9 uA after it | 89.9 deg | 73.6 deg | 5.6 us | +0.110 dB | 0.88 nA |
 
-  The last crossing is listed in signoff/pending (crossing_ss_cold_rclow): the
-  bootstrapped unit selects do not turn on there. The slot's own wake-up figure (read
-  at the default tolerance, not judged) is 54 to 60 us at the crossings.
+  Only the slot was rerun at the last crossing after the fix; the other columns and
+  crossings are from the circuit before it.
 
 The plot below shows both outputs over one measurement slot at tt (extracted core,
 from the CI run above, as `make slot` writes it): sleep, enable at 4 us, reset for 16
-chop cycles, +15 mV and then, at 68 us, -15 mV in at gain 32.
+chop cycles, +15 mV and then, at 68.5 us, -15 mV in at gain 32.
 
 ![Measurement slot at tt](doc/slot_tt.png)
 

@@ -252,6 +252,18 @@ same 57.80 uV at 1e-3; 324 s against 562 s for the run at 1e-4, on the same load
 machine). The earlier
 sigma of 18.6 uV came from the 1e-3 deck and is void.
 
+**Chop offset at 1e-5 away from 1e-4 and 1e-6 (open).** `make tol` on commit de65441
+(sample 1 of two at tt, extracted core) read the offset at 11.43 uV at the deck's
+1e-4 and -23.92 uV at 1e-5, a move of 35 uV against the 5 uV that a tenth of the
+limit allows; the ripple moved from 5.49 to 8.36 mV and the wake-up at ss_cold held
+at 30 us. The same run at 1e-6 read 10.7 uV, and at 1e-4 with trtol 1, with gear
+integration, or with chgtol 1e-16 and abstol 1e-14, 10.4 to 10.9 uV (build/ofs).
+The 1e-5 run held a different differential output through the reset, 0.103 mV
+against 0.021 mV from 5 us on, and its first period after the reset read +28.7
+against +13.5 uV; so the state that the reset leaves decided the offset there, and
+the tolerance alone did not. Cause not found; listed in signoff/pending
+(offset_tolerance).
+
 **The slot's own wake-up figure wandered.** At the crossing ss, 1.62 V, -40 C with res
 and cap low, the slot deck at the default tolerance (after the switch-release fix)
 read period averages wandering by 0.5% around 0.486 V for 40 us, so its post found
@@ -270,6 +282,11 @@ tee's. Fix: the figures go to build/sens/figures.txt first and the table is buil
 from that file; the target fails on a missing figure or size, an unknown device type
 or a row count other than the case count.
 
+**`make slot` failed on a fresh clone.** With the drawn core in the sign-off, the
+slot's runs need build/layout/reapia_core.gds, and the slot target did not draw it
+(clean clone with an empty HOME: "there is no file build/layout/reapia_core.gds").
+Fix: the target depends on `make layout`.
+
 ## Layout
 
 **Drawn core behind the netlist, twice.** `signoff extract` failed LVS after the
@@ -283,5 +300,11 @@ nearest substrate tap (limit 15 um). Fix: a tap in the middle of the sink row, w
 keeps its grid symmetric.
 
 **CI over its budget (open).** The clean-clone run of ded6378 summed 337 core-minutes
-of ngspice runs against 160, after the cuts above (47 minutes wall on 8 cores). The
-function_cm_low row (-2.28 dB at a 0.3 V input common mode at tt) failed that run.
+of ngspice runs against 160 (47 minutes wall, eight runs at once). Measured causes:
+each whole-amplifier run is memory-bound (a 6 us gain run took 13.6 s with about
+three runs on the machine and 31.7 s with about nine), and the default solver's
+factor step was a third of each run. Fixes: signoff runs at most four at once, KLU,
+shorter gain windows at gains 1 to 8, enable at 0.5 us. The clean-clone run of
+81950b2 then summed 237 core-minutes (61 minutes wall): gain fell from 87 to 40,
+slot from 39 to 19, wake from 55 to 27, but the chop deck, now at reltol 1e-4, rose
+from 126 to 132 (4.4 minutes a sample). Still over; the chop deck is what is left.
