@@ -63,8 +63,8 @@ from the clock (design failures, bootstrapped switches that never turned on), th
 low end failed: -2.28 dB at 0.3 V at tt, and -2.0 and -30 dB at 0.3 and 0.7 V at
 ss_cold (gain bench, code 5). After it (`signoff sim`, extracted core, runs of commit
 130239a): gain bench at code 5 at tt 0.3 V -0.008 dB, at ss_cold 0.3 V +0.013 dB
-and 0.7 V -0.009 dB; the slot at tt (deck of commit de65441) -0.025 dB at 0.3 V and
-+0.004 dB at 1.1 V.
+and 0.7 V -0.009 dB; the slot at tt in the CI run (table below) -0.028 dB at 0.3 V and
++0.033 dB at 1.1 V. The gain rows at the other corners run at 0.9 V only.
 
 ## 3. Results
 
@@ -186,12 +186,16 @@ main commands work on a fresh machine by themselves.
 | `make slot` | the main job: one measurement slot at tt, printing the gain error and the supply current, and writing `build/slot_tt.png` with both outputs (the wake-up time is the wake bench's, at ten times the default tolerance) |
 | `make test` | the unit tests of the measurements, then the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make layout` | draws the core in Magic from `layout/core.tcl` into build/layout; `make layout-plot` also rewrites `doc/core_layout.png` |
-| `make tol` | the chop bench (mismatch sample 1, tt) and the wake bench (ss_cold) rerun at ten times tighter tolerance; fails if a figure moves by a tenth of its limit |
-| `make sens` | the one-gate offset sensitivity table of the design review (C1), plain ngspice at tt |
+| `make tol` | the chop bench (mismatch sample 1 of two, tt) and the wake bench (ss_cold) rerun at ten times tighter tolerance (1e-5); fails if a figure moves by a tenth of its limit (on this circuit it fails on the chop offset, pending offset_tolerance) |
+| `make sens` | the one-gate offset sensitivity table of the design review (C1, sections 4.1 and 4.2): the OTA's pairs and, through a path such as xap/xs5/xm, the capnet's switches and caps; plain ngspice at tt |
 | `make sampler` | gain error with a 2 pF sampler reset to vcm every cycle (B1), gains 1 and 32 at tt, plain ngspice |
 | `make crossings` | each block's shortest bench at the range crossings beyond the sign-off corners (`crossings/crossings.toml`, not part of CI) |
 | `make r3` | a code change and then test entry while enabled, at tt, in plain ngspice |
 | `make duty` | the chop bench at 49, 50 and 51% clock duty with 1 mV put on one OTA input gate of a netlist copy, at tt, in plain ngspice (second review, case S1) |
+
+`make slot` on a clean clone of commit 1e40648 with an empty HOME took 257 s (the venv,
+the drawn core and the three slot runs at tt: -0.013 dB at 0.9 V, -0.028 dB at 0.3 V
+and +0.033 dB at 1.1 V in).
 
 Figures of the benches are printed by `python3 -m reapia.post BENCH` from the table
 that each deck writes into its run folder; the measurements are chop-period averages
