@@ -70,7 +70,8 @@ and 0.7 V -0.009 dB; the slot at tt in the CI run (table below) -0.028 dB at 0.3
 
 The table below gives every row of the locked limits and the project's own rows, as
 judged by the last whole `signoff run signoff/reapia.toml`, run by `.ci/run` on a clean
-clone of commit 81950b2 with an empty HOME (61 minutes, 3,648 s, on 8 cores). Every
+clone of commit 1e40648 with an empty HOME (65 minutes, 3,871 s, on 8 cores; the run
+of commit 81950b2 before it gave the same figures). Every
 whole-amplifier figure comes from the extracted core (capacitance only, `make layout`)
 with the other blocks as schematics; no figure comes from the model. Each figure is
 the worst over the corners run. The run ended SIGNOFF OPEN: every failing item is on
@@ -79,7 +80,7 @@ parts). `signoff run signoff/core.toml` in the same CI run ended SIGNOFF PASS: z
 DRC errors in KLayout and Magic, LVS matching 143 devices and 12 ports, 11,034 um2,
 1,236 fF of wiring, the core's open-loop DC gain 82.8 dB at ss_hot (row core_dc_gain,
 at least 80 dB, extracted) and its layout fault caught by LVS. Later commits change
-only documents and the slot plot's title (it said schematic).
+only documents.
 
 | Row | Figure | Worst | Limit | Corners run | Status |
 |---|---|---|---|---|---|
@@ -114,16 +115,17 @@ The planted faults are caught in the same run: the ladder's cut switch driven by
 input-pair cascode's gate on the NMOS cascode bias in the drawn core
 (tests/faults/core_cascode_gate.patch) by LVS.
 
-**CI time.** The clean-clone `.ci/run` above took 61 minutes (3,648 s) of wall time
+**CI time.** The clean-clone `.ci/run` above took 65 minutes (3,871 s) of wall time
 with signoff running four ngspice runs at once. The sum of all ngspice run times in it
-was 237 core-minutes over 95 runs (each run's log from its creation to its last
-write): chop 132 (30 samples at 4.4 minutes), gain 40 (24 runs), wake 27, slot 19,
-startup 14, the rest 4. That is over the budget of 160 core-minutes that keeps CI
-within 120 minutes on 2 cores. The run before (commit ded6378, eight runs at once)
-summed 337 core-minutes: four runs at once, KLU and shorter gain decks at gains 1 to
-8 cut the rest, and the chop deck's move to reltol 1e-4 (needed at the offset level,
-design failures) roughly doubled its own cost. Not met; the remaining lever is the
-chop deck (its reset and settling take 27 of its 41 simulated microseconds).
+was 247 core-minutes over 95 runs (each run's log from its creation to its last
+write): chop 139 (30 samples at about 4.6 minutes), gain 34 (24 runs), wake 29, slot
+27, startup 14, the rest 4; the run of 81950b2 summed 237. That is over the budget of
+160 core-minutes that keeps CI within 120 minutes on 2 cores. The run before these
+(commit ded6378, eight runs at once) summed 337 core-minutes: four runs at once, KLU
+and shorter gain decks at gains 1 to 8 cut the rest, and the chop deck's move to
+reltol 1e-4 (needed at the offset level, design failures) roughly doubled its own
+cost. Not met; the remaining lever is the chop deck (its reset and settling take 27 of
+its 41 simulated microseconds).
 
 **Other recorded runs** (plain ngspice or `signoff sim`, outside CI; each names the
 circuit it ran on; "de65441" is the circuit and decks of that commit, which later

@@ -307,4 +307,5 @@ factor step was a third of each run. Fixes: signoff runs at most four at once, K
 shorter gain windows at gains 1 to 8, enable at 0.5 us. The clean-clone run of
 81950b2 then summed 237 core-minutes (61 minutes wall): gain fell from 87 to 40,
 slot from 39 to 19, wake from 55 to 27, but the chop deck, now at reltol 1e-4, rose
-from 126 to 132 (4.4 minutes a sample). Still over; the chop deck is what is left.
+from 126 to 132 (4.4 minutes a sample); the run of 1e40648 summed 247 (chop 139). Still
+over; the chop deck is what is left.
