@@ -27,8 +27,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# one measurement slot at tt (with the drawn core, so make layout first; the
-# rows at both ends of the input common-mode range run their slots too)
+# one measurement slot at tt (with the drawn core, so make layout first)
 slot: $(VENV)/installed layout
 	$(SIGNOFF) sim signoff/reapia.toml slot --corner tt --samples 0
 	cp $(SLOTRUN)/slot.png build/slot_tt.png

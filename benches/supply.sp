@@ -41,7 +41,7 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
 * chopping window after the reset
 * The marker is a B source, so its edges put no breakpoints into the solver.
-bwin  win 0 v = (time >= 24u) && (time < 32u) ? 1 : 0
+bwin  win 0 v = (time >= 16u) && (time < 24u) ? 1 : 0
 
 * KLU is the sparse solver: the same figures, a third of the default solver's
 * factor time
@@ -51,7 +51,7 @@ bwin  win 0 v = (time >= 24u) && (time < 32u) ? 1 : 0
 set wr_singlescale
 set wr_vecnames
 save ens win vdd#branch vref#branch
-tran 2n 33u 0 20n
+tran 2n 25u 0 20n
 let ivdd = -i(vdd)
 let iref = -i(vref)
 let en   = v(ens)

@@ -40,10 +40,12 @@ cln   outn 0 2p
 
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* final value window, 60 to 64 us after enable: the wake-up time is read up to
-* its end, so a time up to the 60 us row is seen with whole periods after it
+* final value window, 36 to 40 us after enable, 14 us after the slowest corner's
+* 0.1% point (22 us at ss_cold with the eight-cycle reset). reapia.post fails
+* the run if the output still moves by half the 0.1% band across the window, so
+* a slower wake-up is not read against an unsettled final value.
 * The marker is a B source, so its edges put no breakpoints into the solver.
-bwin  win 0 v = (time >= 60.5u) && (time < 64.5u) ? 1 : 0
+bwin  win 0 v = (time >= 36.5u) && (time < 40.5u) ? 1 : 0
 
 * figure judged at 0.1% or at the offset level, so ten times the default tolerance
 * KLU is the sparse solver: the same figures, a third of the default solver's
@@ -54,7 +56,7 @@ bwin  win 0 v = (time >= 60.5u) && (time < 64.5u) ? 1 : 0
 set wr_singlescale
 set wr_vecnames
 save outp outn inps inns ens win
-tran 2n 65u 0 20n
+tran 2n 41u 0 20n
 let vod = v(outp) - v(outn)
 let vid = v(inps) - v(inns)
 let en  = v(ens)

@@ -26,18 +26,6 @@ xp2 y  b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.4
 xp3 y  c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
 .ends
 
-* logic nand4
-.subckt reapia_capnet_nand4 a b c d y vdd vss
-xn1 y  a n1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
-xn2 n1 b n2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
-xn3 n2 c n3  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
-xn4 n3 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
-xp1 y  a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
-xp2 y  b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
-xp3 y  c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
-xp4 y  d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
-.ends
-
 * logic nor2
 .subckt reapia_capnet_nor2 a b y vdd vss
 xn1 y  a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
@@ -316,17 +304,20 @@ xe7  e4  e5  et  ne2 vdd vss reapia_capnet_nand3
 xe8  ne1 ne2 eq  vdd vss reapia_capnet_nor2
 xe9  ena eq  clr vdd vss reapia_capnet_nand2
 
-* reset timer, 4-bit ripple chain saturating at 15
+* reset timer, 3-bit ripple chain saturating at 7: eight cycles after bias-good
+* (and after each code or test change). Bias start lies before bias-good, and the
+* common mode settles within the first cycles after it (CM loop 78 deg, a few MHz),
+* so the plan's 16 cycles from enable end earlier on bias-good, as the plan allows
+* where shown at every corner: the wake, gain and slot benches at all four.
 xk0  ckgb all1 ck0 vdd vss reapia_capnet_nor2
 xq0  q0n  ck0  clr q0 q0n vdd vss reapia_capnet_dffr
 xq1  q1n  q0n  clr q1 q1n vdd vss reapia_capnet_dffr
 xq2  q2n  q1n  clr q2 q2n vdd vss reapia_capnet_dffr
-xq3  q3n  q2n  clr q3 q3n vdd vss reapia_capnet_dffr
-xk1  q0 q1 q2 q3 all1n vdd vss reapia_capnet_nand4
+xk1  q0 q1 q2 all1n vdd vss reapia_capnet_nand3
 xk2  all1n all1 vdd vss reapia_capnet_inv
 xqd  all1 ckg  clr done rch vdd vss reapia_capnet_dffr
 
-* vg reset control, released at count 15
+* vg reset control, released at count 7
 xv1  all1 vgr  vdd vss reapia_capnet_inv
 xv2  vgr  vgrn vdd vss reapia_capnet_inv
 

@@ -17,6 +17,8 @@ from . import measure as m
 from .loop import phase_margin, tian_loop_gain
 
 SETTLE_TOLERANCE = 1e-3
+# the final window of a wake-up run must hold within half the settling band
+FLAT_TOLERANCE = SETTLE_TOLERANCE / 2
 BIAS_TOLERANCE = 0.1
 
 
@@ -58,9 +60,20 @@ def gain_errors(table, gain, output="vod"):
 
 
 def wake_time(table, start, periods):
+    """Enable to 0.1% of the final window's average. The final value is only
+    trusted if the window is flat: its first and last half differ by at most
+    FLAT_TOLERANCE x |final|, or the run ended too early for its wake-up."""
     time, vod = m.column(table, "time"), m.column(table, "vod")
     t_enable = enable_edge(table)
     final = m.window_average(time, vod, start, periods)
+    half = periods // 2
+    if half < 1:
+        raise m.MeasureError("the final window needs at least two periods")
+    first = m.window_average(time, vod, start, half)
+    last = m.window_average(time, vod, start + (periods - half) * m.CHOP_PERIOD, half)
+    if abs(last - first) > FLAT_TOLERANCE * abs(final):
+        raise m.MeasureError(f"output still moving in the final window ({first:.6g} then {last:.6g} V): "
+                             "the run ends too early for its wake-up")
     return m.settle_time(time, vod, t_enable, final, SETTLE_TOLERANCE, start + periods * m.CHOP_PERIOD)
 
 

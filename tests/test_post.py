@@ -43,18 +43,20 @@ def test_windows_found_with_whole_periods():
     assert spans[1][1] == 15
 
 
-def wake_table(tau=1.5e-6, t_enable=0.5e-6, vin=0.015, stop=65e-6):
-    """The wake deck's timeline: enable at 0.5 us, final window 60 to 64 us after it."""
+def wake_table(tau=1.5e-6, t_enable=0.5e-6, vin=0.015, stop=41e-6):
+    """The wake deck's timeline: enable at 0.5 us, final window 36 to 40 us after it."""
     time = np.linspace(0, stop, int(stop / 10e-9) + 1)
     after = np.clip(time - t_enable, 0, None)
     vod = 32 * vin * (1 - np.exp(-after / tau))
-    ripple = 0.01 * np.where((time % T) < T / 2, 1, -1)
+    # a smooth chop ripple: a square wave's jump between two samples would move
+    # each period's average by 0.4 mV, beyond the final window's flatness check
+    ripple = 0.01 * np.sin(2 * np.pi * time / T)
     return {
         "time": time,
         "vod": vod + np.where(time > t_enable, ripple, 0),
         "vid": np.full_like(time, vin),
         "en": np.where(time > t_enable, 1.8, 0.0),
-        "win": ((time > 60.5e-6) & (time < 64.5e-6)).astype(float),
+        "win": ((time > 36.5e-6) & (time < 40.5e-6)).astype(float),
     }
 
 
@@ -77,6 +79,19 @@ def test_slow_settling_shows_in_wake_time():
     fast = post.wake(wake_table(tau=1.5e-6))["t_wake_us"]
     slow = post.wake(wake_table(tau=3e-6))["t_wake_us"]
     assert slow == pytest.approx(2 * fast, rel=0.15)
+
+
+def test_wake_fails_when_the_final_window_still_moves():
+    # tau 10 us: still 0.5% per two periods at 37 us, so the final value is unsettled
+    with pytest.raises(m.MeasureError, match="still moving"):
+        post.wake(wake_table(tau=10e-6))
+
+
+def test_wake_flat_check_reads_a_fall_too():
+    table = wake_table(tau=10e-6)
+    table["vod"] = -table["vod"]
+    with pytest.raises(m.MeasureError, match="still moving"):
+        post.wake(table)
 
 
 def test_wake_time_counts_from_the_enable_edge():

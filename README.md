@@ -27,7 +27,7 @@ switches; the feedback chopper is a low-Vt transmission gate.
                vg reset to vcm ----------------+            |                         |   2 pF
                Cfb <-- CH2 <----------------------------------------------------------+   each
  clk --[gate en]--> non-overlap --> CH1, CH2 (phi a/b), phi1/phi2 (lagging) --> CH3 latch
- g2 g1 g0 --> decoder; en, bgood, code or (test AND lsel) change --> reset timer (16 cycles)
+ g2 g1 g0 --> decoder; en, bgood, code or (test AND lsel) change --> reset timer (8 cycles)
  en --> reapia_bias (constant gm, start-up, bias-good) --> ibo, ibc to the core, bgood to capnet
 ```
 
@@ -58,7 +58,8 @@ their own.
 **Input common-mode range.** The sense inputs may sit anywhere from 0.3 V to 1.1 V
 (each pin within 0 to 1.4 V at gain-1 full scale); no switch junction is forward
 biased at rest there. The project's rows function_cm_low and function_cm_high run the
-slot at both ends at tt in every sign-off run. Before the switches' release was taken
+gain bench at full scale at gains 1 and 32 at both ends at tt in every sign-off run
+(until commit b7b8cbc they ran the slot there). Before the switches' release was taken
 from the clock (design failures, bootstrapped switches that never turned on), the
 low end failed: -2.28 dB at 0.3 V at tt, and -2.0 and -30 dB at 0.3 and 0.7 V at
 ss_cold (gain bench, code 5). After it (`signoff sim`, extracted core, runs of commit
