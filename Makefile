@@ -6,11 +6,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SLOTRUN := build/signoff/reapia.sim.slot/spec/slot/tt
 HEADER  := build/header_tt.spice
 
-# signoff's parallel runs: at most four, and no more than the cores. Each
-# ngspice run of the whole amplifier is memory-bound: a 6 us gain run took 13.6 s
-# with about three runs on the machine's eight cores and 31.7 s with about nine,
-# so more runs at once add core-minutes and hardly any speed.
-JOBS := $(shell n=$$(nproc 2>/dev/null || echo 1); [ $$n -gt 4 ] && n=4; echo $$n)
+# signoff's parallel runs: two, as on the 2-core machine that the CI budget of
+# 160 core-minutes is set for (one on a single core). Each ngspice run of the
+# whole amplifier is memory-bound: chop mismatch sample 1 of commit 63a008c took
+# 138 s with two runs on this 8-core machine and 230 s in that commit's CI run at
+# four at once, which summed 170 core-minutes in 43 minutes of wall time. More
+# runs at once finish sooner here but spend more core-minutes than the 2-core
+# machine would.
+JOBS := $(shell n=$$(nproc 2>/dev/null || echo 1); [ $$n -gt 2 ] && n=2; echo $$n)
 
 # python packages in a venv of the project's own; the bench posts that signoff
 # starts find its python3 first on PATH

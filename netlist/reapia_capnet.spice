@@ -195,7 +195,7 @@ xc top bot sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 ; 25 fF at tt, small Ctot fo
 
 * compensation cap, 1.4 pF
 .subckt reapia_capnet_cc top bot
-xc top bot sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 ; ten per output make 14 pF
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 ; thirteen per output make 18.2 pF
 .ends
 
 * one side: unit 0 fixed, units 1 to 5 selectable, 32 Cu in all
@@ -244,7 +244,11 @@ xu5o  vg p5  reapia_capnet_cu
 xu5p  vg p5  reapia_capnet_cu
 .ends
 
-* compensation bank, 14 pF
+* compensation bank, 18.2 pF: with the 2 pF load about 21 pF a side. The chop
+* ripple is the OTA offset's triangle, gm1 Vos (T/2) / C_L; at 14 pF the 30-sample
+* run of commit 63a008c read 52 mV at mean + 3 sigma against 50 (design failures,
+* ripple over its row), so C_L grows by a quarter, and the loop's time constant at
+* gain 32 with it, 1.4 to 1.75 us at tt
 .subckt reapia_capnet_cbank out vss
 xc0 out vss reapia_capnet_cc
 xc1 out vss reapia_capnet_cc
@@ -256,6 +260,9 @@ xc6 out vss reapia_capnet_cc
 xc7 out vss reapia_capnet_cc
 xc8 out vss reapia_capnet_cc
 xc9 out vss reapia_capnet_cc
+xc10 out vss reapia_capnet_cc
+xc11 out vss reapia_capnet_cc
+xc12 out vss reapia_capnet_cc
 .ends
 
 .subckt reapia_capnet vdd vss inp inn vtp vtn vcm clk en test lsel g0 g1 g2 vgp vgn outp outn phi1 phi2 bgood
