@@ -85,8 +85,10 @@ crossings: $(VENV)/installed
 
 # tolerance check (design review C2): the chop bench (mismatch sample 1 of two at tt)
 # and the wake bench (ss_cold) as signoff runs them, then each run.sp again at
-# ten times tighter reltol; a figure that moves by a tenth of its row's limit
-# (offset 50 uV, ripple 50 mV, wake-up 60 us) or more fails the target
+# ten times tighter reltol, with the same ngspice start-up lines as signoff's runs
+# (benches/spiceinit: sky130's hsa compatibility, one thread); a figure that moves
+# by a tenth of its row's limit (offset 50 uV, ripple 50 mV, wake-up 60 us) or
+# more fails the target
 TOLDIR ?= build/tol
 # bench:corner:samples:tighter reltol:figure:limit, ...
 TOLCASES := chop:tt:1:1e-5:offset_uv:50 chop:tt:1:1e-5:ripple_mv:50 wake:ss_cold:0:1e-5:t_wake_us:60
@@ -98,6 +100,7 @@ tol: $(VENV)/installed layout
 	    set -- $$(echo $$b | tr : ' '); run=$(TOLDIR)/$$1/spec/$$1/$$2; tight=$(TOLDIR)/$$1_tight; \
 	    [ -f $$run/run.sp ] || { echo "tol: no run in $$run"; exit 1; }; \
 	    rm -rf $$tight && cp -r $$run $$tight && rm -f $$tight/$$1.txt; \
+	    cp benches/spiceinit $$tight/.spiceinit; \
 	    sed -i -e "s|^\.control|.options reltol=$$3\n.control|" $$tight/run.sp; \
 	    grep -q "^\.options reltol=$$3" $$tight/run.sp || { echo "tol: reltol not set"; exit 1; }; \
 	done

@@ -40,8 +40,8 @@ cln   outn 0 2p
 
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* final value window, 36 to 40 us after enable, 14 us after the slowest corner's
-* 0.1% point (22 us at ss_cold with the eight-cycle reset). reapia.post fails
+* final value window, 36 to 40 us after enable, 10 us after the slowest corner's
+* 0.1% point (26 us at ss_cold in the CI run of b6a3b41). reapia.post fails
 * the run if the output still moves by half the 0.1% band across the window, so
 * a slower wake-up is not read against an unsettled final value.
 * The marker is a B source, so its edges put no breakpoints into the solver.

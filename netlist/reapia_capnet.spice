@@ -246,7 +246,7 @@ xu5p  vg p5  reapia_capnet_cu
 
 * compensation bank, 18.2 pF: with the 2 pF load about 21 pF a side. The chop
 * ripple is the OTA offset's triangle, gm1 Vos (T/2) / C_L; at 14 pF the 30-sample
-* run of commit 63a008c read 52 mV at mean + 3 sigma against 50 (design failures,
+* run of commit 63a008c read 50.9 mV at mean + 3 sigma against 50 (design failures,
 * ripple over its row), so C_L grows by a quarter, and the loop's time constant at
 * gain 32 with it, 1.4 to 1.75 us at tt
 .subckt reapia_capnet_cbank out vss

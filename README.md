@@ -64,38 +64,39 @@ from the clock (design failures, bootstrapped switches that never turned on), th
 low end failed: -2.28 dB at 0.3 V at tt, and -2.0 and -30 dB at 0.3 and 0.7 V at
 ss_cold (gain bench, code 5). After it (`signoff sim`, extracted core, runs of commit
 130239a): gain bench at code 5 at tt 0.3 V -0.008 dB, at ss_cold 0.3 V +0.013 dB
-and 0.7 V -0.009 dB; the slot at tt in the CI run (table below) -0.028 dB at 0.3 V and
-+0.033 dB at 1.1 V. The gain rows at the other corners run at 0.9 V only.
+and 0.7 V -0.009 dB; the slot at tt in the CI run of 1e40648 -0.028 dB at 0.3 V and
++0.033 dB at 1.1 V; the gain bench at tt in the CI run of b6a3b41 (table below)
+-0.038 and -0.020 dB at 0.3 V, -0.015 and +0.037 dB at 1.1 V, at gains 1 and 32.
+The gain rows at the other corners run at 0.9 V only.
 
 ## 3. Results
 
 The table below gives every row of the locked limits and the project's own rows, as
 judged by the last whole `signoff run signoff/reapia.toml`, run by `.ci/run` on a clean
-clone of commit 1e40648 with an empty HOME (65 minutes, 3,871 s, on 8 cores; the run
-of commit 81950b2 before it gave the same figures). Every
-whole-amplifier figure comes from the extracted core (capacitance only, `make layout`)
-with the other blocks as schematics; no figure comes from the model. Each figure is
-the worst over the corners run. The run ended SIGNOFF OPEN: every failing item is on
-the pending list (the model, the sequencer, its test mode and its flow, issue 7's
-parts). `signoff run signoff/core.toml` in the same CI run ended SIGNOFF PASS: zero
-DRC errors in KLayout and Magic, LVS matching 143 devices and 12 ports, 11,034 um2,
-1,236 fF of wiring, the core's open-loop DC gain 82.8 dB at ss_hot (row core_dc_gain,
-at least 80 dB, extracted) and its layout fault caught by LVS. Later commits change
-only documents.
+clone of commit b6a3b41 with an empty HOME (78 minutes, 4,701 s, on 8 cores with
+signoff at two runs at once). Every whole-amplifier figure comes from the extracted
+core (capacitance only, `make layout`) with the other blocks as schematics; no figure
+comes from the model. Each figure is the worst over the corners run. The run ended
+SIGNOFF OPEN: every failing item is on the pending list (the model, the sequencer,
+its test mode and its flow, issue 7's parts). `signoff run signoff/core.toml` in the
+same CI run ended SIGNOFF PASS: zero DRC errors in KLayout and Magic, LVS matching
+143 devices and 12 ports, 11,034 um2, the core's open-loop DC gain 82.8 dB at ss_hot
+(row core_dc_gain, at least 80 dB, extracted) and its layout fault caught by LVS.
+Later commits change documents, comments, the pending list and `make tol`.
 
 | Row | Figure | Worst | Limit | Corners run | Status |
 |---|---|---|---|---|---|
-| gain_error | gain.gain_error_db | +0.050 dB (ss_cold, code 4); tt -0.023 to +0.027 | -0.3 to 0.3 dB | all four, codes 0 to 5 | met |
-| offset | chop.offset_uv | -37.5 to +38.0 uV (mean +/- 3 sigma, sigma 12.6, reltol 1e-4) | -50 to 50 uV | tt, 30 samples | met; the deck's tolerance is in question (pending offset_tolerance) |
-| ripple | chop.ripple_mv | 39.8 mV (mean + 3 sigma) | at most 50 mV | tt, 30 samples | met |
+| gain_error | gain.gain_error_db | -0.061 dB (ss_cold, code 3); +0.048 at ss_cold code 4; tt -0.018 to +0.028 | -0.3 to 0.3 dB | all four, codes 0 to 5 | met |
+| offset | chop.offset_uv | -39.3 to +33.4 uV (mean +/- 3 sigma, mean -2.9, sigma 12.1, reltol 1e-4) | -50 to 50 uV | tt, 30 samples | met |
+| ripple | chop.ripple_mv | 38.5 mV (mean + 3 sigma; mean 13.7, sigma 8.3, worst sample 37.1) | at most 50 mV | tt, 30 samples | met |
 | noise | noise.vn_nv_rthz | 23.8 nV/rtHz (ff_hot); tt 22.0 | at most 30 | all four | met (estimate from .noise) |
-| wakeup | wake.t_wake_us | 30 us (ss_cold); tt 26, ss_hot 29, ff_hot 23 | at most 60 us | all four | met |
+| wakeup | wake.t_wake_us | 26 us (ss_cold); tt 21, ss_hot 24, ff_hot 17 | at most 60 us | all four | met |
 | active_current | supply.i_active_ua | 100.5 uA | at most 120 uA | tt | met |
 | sleep_current | sleep.i_sleep_na | 3.0 nA (ff_hot) | at most 200 nA | all four at 85 C | met |
-| phase_margin | pm.pm_deg | 89.7 deg (tt) | at least 60 deg | all four | met |
-| function_typical | slot.gain_error_db | -0.013 dB | -0.3 to 0.3 dB | tt | met |
-| function | slot.gain_error_db | +0.103 dB (ss_cold) | -0.3 to 0.3 dB | all four | met |
-| cm_phase_margin | cmpm.pm_deg | 77.9 deg (ss_cold) | at least 60 deg | all four | met |
+| phase_margin | pm.pm_deg | 89.8 deg (tt, ff_hot) | at least 60 deg | all four | met |
+| function_typical | slot.gain_error_db | -0.018 dB | -0.3 to 0.3 dB | tt | met |
+| function | slot.gain_error_db | +0.096 dB (ss_cold) | -0.3 to 0.3 dB | all four | met |
+| cm_phase_margin | cmpm.pm_deg | 80.5 deg (ss_cold) | at least 60 deg | all four | met |
 | bias_startup | startup.t_bias_us | 5.7 us (ss_cold) | at most 10 us | all four | met |
 | model_gain32 | model.gain32_delta_db | none | -0.05 to 0.05 dB | none | pending: model not built |
 | testmode_gain_error | testmode.gain_error_db | none | -0.3 to 0.3 dB | none | pending: sequencer not built |
@@ -105,68 +106,75 @@ only documents.
 | flow_setup_slack | flow.setup_slack_ns | none | at least 0 ns | none | pending: flow not built |
 | flow_hold_slack | flow.hold_slack_ns | none | at least 0 ns | none | pending: flow not built |
 | flow_violations | flow.violations | none | at most 0 | none | pending: flow not built |
-| offset_stretch | chop.offset_uv | -37.5 to +38.0 uV (mean +/- 3 sigma) | -20 to 20 uV | tt, 30 samples | stretch, missed |
-| wakeup_stretch | wake.t_wake_us | 30 us (ss_cold); tt 26, ss_hot 29, ff_hot 23 | at most 30 us | all four | stretch, met (30 us at ss_cold, at the bar) |
-| supply_ramp_function (own row) | startup.ramp_gain_error_db | +0.107 dB (ss_cold); tt -0.009 | -0.3 to 0.3 dB | all four | met |
-| function_cm_low (own row) | slot.gain_error_db at vicm 0.3 V | -0.028 dB | -0.3 to 0.3 dB | tt | met |
-| function_cm_high (own row) | slot.gain_error_db at vicm 1.1 V | +0.033 dB | -0.3 to 0.3 dB | tt | met |
+| offset_stretch | chop.offset_uv | -39.3 to +33.4 uV (mean +/- 3 sigma) | -20 to 20 uV | tt, 30 samples | stretch, missed |
+| wakeup_stretch | wake.t_wake_us | 26 us (ss_cold); tt 21, ss_hot 24, ff_hot 17 | at most 30 us | all four | stretch, met |
+| supply_ramp_function (own row) | startup.ramp_gain_error_db | +0.103 dB (ss_cold); tt -0.016 | -0.3 to 0.3 dB | all four | met |
+| function_cm_low (own row) | gain.gain_error_db at vicm 0.3 V, codes 0 and 5 | -0.038 dB (code 0); code 5 -0.020 | -0.3 to 0.3 dB | tt | met |
+| function_cm_high (own row) | gain.gain_error_db at vicm 1.1 V, codes 0 and 5 | +0.037 dB (code 5); code 0 -0.015 | -0.3 to 0.3 dB | tt | met |
 
 The planted faults are caught in the same run: the ladder's cut switch driven by en
 (tests/faults/ladder_cut_polarity.patch) by sleep_current, caught; the second
 input-pair cascode's gate on the NMOS cascode bias in the drawn core
 (tests/faults/core_cascode_gate.patch) by LVS.
 
-**CI time.** The clean-clone `.ci/run` above took 65 minutes (3,871 s) of wall time
-with signoff running four ngspice runs at once. The sum of all ngspice run times in it
-was 247 core-minutes over 95 runs (each run's log from its creation to its last
-write): chop 139 (30 samples at about 4.6 minutes), gain 34 (24 runs), wake 29, slot
-27, startup 14, the rest 4; the run of 81950b2 summed 237. That is over the budget of
-160 core-minutes that keeps CI within 120 minutes on 2 cores. The run before these
-(commit ded6378, eight runs at once) summed 337 core-minutes: four runs at once, KLU
-and shorter gain decks at gains 1 to 8 cut the rest, and the chop deck's move to
-reltol 1e-4 (needed at the offset level, design failures) roughly doubled its own
-cost. Not met; the remaining lever is the chop deck (its reset and settling take 27 of
-its 41 simulated microseconds).
+**CI time.** The clean-clone `.ci/run` above took 78 minutes (4,701 s) of wall time
+with signoff at two ngspice runs at once, as on the 2-core machine that the budget is
+set for. The sum of all ngspice run times in it was 155.3 core-minutes over 97 runs
+(each run's log from its creation to its last write): chop 91.3 (30 samples at about
+3.0 minutes), gain 27.6 (28 runs), wake 14.0, slot 9.5, startup 9.4, and about 3 for
+the rest (supply, sleep, the small-signal benches, the core bench, the planted fault).
+That is within the budget of 160 core-minutes, with 4.7 to spare: issue 7's benches
+must fit there or take time from the chop deck. On the way (design failures, CI over
+its budget): 337 (commit ded6378, eight runs at once), 247 (1e40648, four at once),
+170 (63a008c, four at once, 43 minutes wall), then 155 (b6a3b41, two at once). What
+cut it: an eight-cycle reset, the wake deck's final window at 36 us with a flatness
+check, the input common-mode rows on the gain deck, and two runs at once (each run is
+memory-bound: chop sample 1 took 138 s with two runs on this machine and 230 s in the
+four-at-once run).
 
 **Other recorded runs** (plain ngspice or `signoff sim`, outside CI; each names the
-circuit it ran on; "de65441" is the circuit and decks of that commit, which later
-commits change only in the slot's figures, `make tol` and documents):
+commit whose circuit and decks it ran):
 - Offset sensitivity (`make sens`, tt, schematic core, reltol 1e-4, no mismatch): the
   OTA's shares sum to 9.2 uV (78.9 uV in the first circuit), the capnet's switches and
   caps to 2.4 uV, all devices to 9.5 uV (design review, sections 4.1 and 4.2, on
   130239a). The no-source run with the extracted core reads -2.71 uV against -0.00 uV.
-- 30-sample chop run (`signoff sim ... chop --samples 30`, de65441, extracted core,
-  reltol 1e-4): offset -37.5 to +38.0 uV at mean +/- 3 sigma (sigma 12.6 uV), ripple
-  39.8 mV at mean + 3 sigma; the CI run repeats it (table above).
-- Tolerance (`make tol`, de65441): chop sample 1 offset 11.43 uV at the deck's 1e-4,
-  -23.92 uV at 1e-5 (fails the tenth-of-the-limit rule), 10.7 uV at 1e-6 (by hand);
-  its ripple 5.49 and 8.36 mV (holds); wake at ss_cold 30 and 30 us (holds). The 1e-5
-  run held a different output through the reset; pending offset_tolerance.
-- Resetting sampler (B1, `make sampler`, tt, schematic, de65441): -0.57 dB at gain 1
-  and -1.35 dB at gain 32, so the ADC must use a tracking (charge-conserving or
-  buffered) sampler.
-- Clock duty (S1, `make duty`, tt, schematic, 1 mV on one OTA input gate, de65441):
-  -26.9, +4.3 and +35.5 uV at 49, 50 and 51% duty; the duty tolerance is still open
-  (pending clock_duty).
-- Boot-cell stress (review F9, gain deck at ff_hot, code 5, inputs at 1.1 V, nodes
-  saved by hand, 6 us): the cascodes xnc see at most 1.11 V drain-source; pending
-  switch_stress.
-- Crossings (`make crossings`, schematic, on the circuit before the switch-release
-  fix, slot at the default tolerance):
+- 30-sample chop runs in earlier clean-clone CI runs (extracted core, reltol 1e-4):
+  1e40648 (sixteen-cycle reset, 14 pF): offset -37.5 to +38.0 uV, ripple 39.8 mV;
+  63a008c (eight-cycle reset, 14 pF, a new mismatch draw): offset -32.5 to +22.6 uV,
+  ripple 50.9 mV, which failed and led to the 18.2 pF bank (design failures).
+- Tolerance (`make tol`, b6a3b41, extracted core): chop sample 1 offset 11.44 uV at
+  the deck's 1e-4 and 11.12 uV at 1e-5, ripple 6.35 and 6.36 mV, wake-up at ss_cold
+  26 and 26 us: every figure holds within a tenth of its limit. The earlier miss
+  (-23.92 uV at 1e-5 on de65441) came from the target's rerun lacking signoff's
+  ngspice start-up lines (design failures).
+- Resetting sampler (B1, `make sampler`, tt, schematic, b6a3b41): -0.56 dB at gain 1
+  and -1.34 dB at gain 32 (-0.57 and -1.35 on de65441), so the ADC must use a
+  tracking (charge-conserving or buffered) sampler.
+- Clock duty (S1, `make duty`, tt, schematic, 1 mV on one OTA input gate, b6a3b41):
+  -26.9, +4.4 and +35.6 uV at 49, 50 and 51% duty (the same within 0.1 uV on
+  de65441); the duty tolerance is still open (pending clock_duty).
+- Boot-cell stress (review F9, circuit of de65441, gain deck at ff_hot, code 5,
+  inputs at 1.1 V, nodes saved by hand, 6 us): the cascodes xnc see at most 1.11 V
+  drain-source; pending switch_stress.
+- Crossings (`make crossings`, every block from its schematic, circuit of b6a3b41,
+  slot at the default tolerance), each block's shortest bench at the range crossings
+  beyond the sign-off corners:
 
 | Crossing | slot gain error | slot supply | pm | cmpm | bias start | ramp gain error | sleep |
 |---|---|---|---|---|---|---|---|
-| ss, 1.98 V, -40 C, res/cap high | +0.033 dB | 71.5 uA | 89.8 deg | 79.3 deg | 4.9 us | +0.026 dB | 1.29 nA |
-| ff, 1.62 V, 85 C, res/cap low | -0.055 dB | 136.3 uA | 90.0 deg | 77.7 deg | 4.4 us | -0.062 dB | 2.68 nA |
-| ff, 1.98 V, 85 C, res/cap high | -0.013 dB | 105.2 uA | 89.8 deg | 81.3 deg | 3.9 us | +0.003 dB | 3.06 nA |
-| ss, 1.62 V, -40 C, res/cap low | gain 1 at code 5 before the fix; +0.004 dB after it (130239a, reltol 1e-4) | 90.9 uA after it | 89.9 deg | 73.6 deg | 5.6 us | +0.110 dB | 0.88 nA |
+| ss, 1.98 V, -40 C, res/cap high | +0.019 dB | 70.7 uA | 89.9 deg | 81.6 deg | 4.9 us | +0.025 dB | 1.24 nA |
+| ff, 1.62 V, 85 C, res/cap low | -0.078 dB | 136.2 uA | 90.1 deg | 80.4 deg | 4.4 us | -0.059 dB | 2.63 nA |
+| ff, 1.98 V, 85 C, res/cap high | -0.009 dB | 105.2 uA | 89.9 deg | 83.3 deg | 3.9 us | -0.013 dB | 3.00 nA |
+| ss, 1.62 V, -40 C, res/cap low | +0.117 dB | 90.9 uA | 90.0 deg | 76.9 deg | 5.6 us | +0.143 dB | 0.85 nA |
 
-  Only the slot was rerun at the last crossing after the fix; the other columns and
-  crossings are from the circuit before it.
+  Every block works at every crossing and every figure is within its row's limit.
+  On the circuit before the switch-release fix, the slot at the last crossing gave
+  gain 1 at code 5 (design failures).
 
 The plot below shows both outputs over one measurement slot at tt (extracted core,
-from the CI run above, as `make slot` writes it): sleep, enable at 4 us, reset for 16
-chop cycles, +15 mV and then, at 68.5 us, -15 mV in at gain 32.
+from the CI run above, as `make slot` writes it): sleep, enable at 4 us, bias start,
+reset for eight chop cycles after bias-good, +15 mV and then, at 68.5 us, -15 mV in at
+gain 32.
 
 ![Measurement slot at tt](doc/slot_tt.png)
 
@@ -189,16 +197,15 @@ main commands work on a fresh machine by themselves.
 | `make slot` | the main job: one measurement slot at tt, printing the gain error and the supply current, and writing `build/slot_tt.png` with both outputs (the wake-up time is the wake bench's, at ten times the default tolerance) |
 | `make test` | the unit tests of the measurements, then the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make layout` | draws the core in Magic from `layout/core.tcl` into build/layout; `make layout-plot` also rewrites `doc/core_layout.png` |
-| `make tol` | the chop bench (mismatch sample 1 of two, tt) and the wake bench (ss_cold) rerun at ten times tighter tolerance (1e-5); fails if a figure moves by a tenth of its limit (on this circuit it fails on the chop offset, pending offset_tolerance) |
+| `make tol` | the chop bench (mismatch sample 1 of two, tt) and the wake bench (ss_cold) rerun at ten times tighter tolerance (1e-5); fails if a figure moves by a tenth of its limit (on b6a3b41 every figure holds) |
 | `make sens` | the one-gate offset sensitivity table of the design review (C1, sections 4.1 and 4.2): the OTA's pairs and, through a path such as xap/xs5/xm, the capnet's switches and caps; plain ngspice at tt |
 | `make sampler` | gain error with a 2 pF sampler reset to vcm every cycle (B1), gains 1 and 32 at tt, plain ngspice |
 | `make crossings` | each block's shortest bench at the range crossings beyond the sign-off corners (`crossings/crossings.toml`, not part of CI) |
 | `make r3` | a code change and then test entry while enabled, at tt, in plain ngspice |
 | `make duty` | the chop bench at 49, 50 and 51% clock duty with 1 mV put on one OTA input gate of a netlist copy, at tt, in plain ngspice (second review, case S1) |
 
-`make slot` on a clean clone of commit 1e40648 with an empty HOME took 257 s (the venv,
-the drawn core and the three slot runs at tt: -0.013 dB at 0.9 V, -0.028 dB at 0.3 V
-and +0.033 dB at 1.1 V in).
+`make slot` on a clean clone of commit b6a3b41 with an empty HOME took 212 s (the venv,
+the drawn core and the slot at tt: -0.018 dB).
 
 Figures of the benches are printed by `python3 -m reapia.post BENCH` from the table
 that each deck writes into its run folder; the measurements are chop-period averages

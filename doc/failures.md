@@ -252,18 +252,18 @@ same 57.80 uV at 1e-3; 324 s against 562 s for the run at 1e-4, on the same load
 machine). The earlier
 sigma of 18.6 uV came from the 1e-3 deck and is void.
 
-**Chop offset at 1e-5 away from 1e-4 and 1e-6 (open).** `make tol` on commit de65441
-(sample 1 of two at tt, extracted core) read the offset at 11.43 uV at the deck's
-1e-4 and -23.92 uV at 1e-5, a move of 35 uV against the 5 uV that a tenth of the
-limit allows; the ripple moved from 5.49 to 8.36 mV and the wake-up at ss_cold held
-at 30 us. The same run at 1e-6 read 10.7 uV, and at 1e-4 with trtol 1, with gear
-integration, or with chgtol 1e-16 and abstol 1e-14, 10.4 to 10.9 uV (build/ofs).
-The 1e-5 run held a different differential output through the reset, 0.103 mV
-against 0.021 mV from 5 us on, and its first period after the reset read +28.7
-against +13.5 uV; so the state that the reset leaves decided the offset there, and
-the tolerance alone did not. Cause not found; listed in signoff/pending
-(offset_tolerance).
-
+**Chop offset at 1e-5 away from 1e-4 and 1e-6 (fixed: the check, not the deck).**
+`make tol` on commit de65441 (sample 1 of two at tt, extracted core) read the offset
+at 11.43 uV at the deck's 1e-4 and -23.92 uV at 1e-5, a move of 35 uV against the
+5 uV that a tenth of the limit allows; by hand, 1e-6 read 10.7 uV, and 1e-4 with
+trtol 1, gear or chgtol 1e-16 read 10.4 to 10.9 uV (build/ofs). On b6a3b41 the same
+target read 11.44 against -0.72 uV and a ripple of 6.35 against 25.4 mV, and the
+1e-5 run's log said "No compatibility mode selected". Cause: signoff starts ngspice
+with its own start-up file (sky130's hsa compatibility, one thread, no model check),
+and the target's tighter rerun, a copy of signoff's run folder, ran without it; the
+hand runs had benches/spiceinit. Fix: the target puts benches/spiceinit, the same
+lines, into the rerun's folder. `make tol` on b6a3b41 then: offset 11.44 and 11.12
+uV, ripple 6.35 and 6.36 mV, wake-up at ss_cold 26 and 26 us; all hold.
 **The slot's own wake-up figure wandered.** At the crossing ss, 1.62 V, -40 C with res
 and cap low, the slot deck at the default tolerance (after the switch-release fix)
 read period averages wandering by 0.5% around 0.486 V for 40 us, so its post found
@@ -287,6 +287,19 @@ slot's runs need build/layout/reapia_core.gds, and the slot target did not draw 
 (clean clone with an empty HOME: "there is no file build/layout/reapia_core.gds").
 Fix: the target depends on `make layout`.
 
+**Ripple over its row after a new mismatch draw (fixed).** The reset timer's fourth
+flip-flop went (commit 63a008c, eight-cycle reset), and every device after it in the
+netlist drew new mismatch values with the same seeds. That commit's clean-clone CI
+run read the ripple at 50.9 mV at mean + 3 sigma (mean 19.3, sigma 10.6 mV, worst
+sample 50.5 mV) against 50, where the draw before read 39.8 mV; the offset met,
+-32.5 to +22.6 uV. Per-period reads of the worst sample: 47.7 mV at zero input, a
+steady triangle, so the OTA offset's triangle gm1 Vos (T/2) / C_L, and not the
+reset, set it; the row had no margin for the spread between two 30-sample draws.
+Fix: the compensation bank grows from 10 to 13 MIM units a side (14 to 18.2 pF, C_L
+about 21 pF), which scales the triangle by about 0.8 and the loop's time constant at
+gain 32 from 1.4 to 1.75 us; the chop, gain and startup decks' settling windows grow
+with it. Result in the table of the README (CI run of b6a3b41).
+
 ## Layout
 
 **Drawn core behind the netlist, twice.** `signoff extract` failed LVS after the
@@ -299,7 +312,7 @@ raised the CH3 row by 2 um, so the middle of the bottom sink row came 15.9 um fr
 nearest substrate tap (limit 15 um). Fix: a tap in the middle of the sink row, which
 keeps its grid symmetric.
 
-**CI over its budget (open).** The clean-clone run of ded6378 summed 337 core-minutes
+**CI over its budget (fixed).** The clean-clone run of ded6378 summed 337 core-minutes
 of ngspice runs against 160 (47 minutes wall, eight runs at once). Measured causes:
 each whole-amplifier run is memory-bound (a 6 us gain run took 13.6 s with about
 three runs on the machine and 31.7 s with about nine), and the default solver's
@@ -307,5 +320,22 @@ factor step was a third of each run. Fixes: signoff runs at most four at once, K
 shorter gain windows at gains 1 to 8, enable at 0.5 us. The clean-clone run of
 81950b2 then summed 237 core-minutes (61 minutes wall): gain fell from 87 to 40,
 slot from 39 to 19, wake from 55 to 27, but the chop deck, now at reltol 1e-4, rose
-from 126 to 132 (4.4 minutes a sample); the run of 1e40648 summed 247 (chop 139). Still
-over; the chop deck is what is left.
+from 126 to 132 (4.4 minutes a sample); the run of 1e40648 summed 247 (chop 139).
+A profile of chop sample 1 (rusage, build/prof) showed three quarters of each run in
+device evaluation, 62,000 Newton iterations for 11,418 time points, and about 165
+time points within 40 ns of each chop edge after the reset, against about 75 an
+edge during the reset. Solver settings did not serve: trtol 20 and 50 took 0.6 and 0.4 of the time
+but read the offset 5.5 and 12.9 uV away, period averages jumping by up to 8 uV at 50;
+bypass took 0.8 of the time and doubled the ripple; gear took as long; a 50 ns step
+limit saved 2%. What served: the reset timer ends eight cycles after bias-good
+instead of sixteen (the plan allows an earlier end shown at every corner; wake-up
+fell by 8 us everywhere), every deck's windows moved with it, the wake deck's final
+window sits at 36 us with a check that fails the run if that window still moves by
+half the 0.1% band (instead of a window at 60 us), and the input common-mode rows run
+the shorter gain deck. The clean-clone run of 63a008c summed 170 core-minutes in 43
+minutes at four runs at once (chop 94, gain 34.5, wake 17.1). Chop sample 1 took
+138 s with two runs on the machine and 230 s in that four-at-once run, so signoff
+now runs two at once, as the 2-core machine that the budget is set for would: the
+clean-clone run of b6a3b41 summed 155.3 core-minutes in 78 minutes (chop 91.3, gain
+27.6, wake 14.0, slot 9.5, startup 9.4), within 160, with the deck lengths grown by
+the compensation fix (ripple, above).
