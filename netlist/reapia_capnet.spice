@@ -313,7 +313,8 @@ xe9  ena eq  clr vdd vss reapia_capnet_nand2
 
 * reset timer, 3-bit ripple chain saturating at 7: eight cycles after bias-good
 * (and after each code or test change). Bias start lies before bias-good, and the
-* common mode settles within the first cycles after it (CM loop 78 deg, a few MHz),
+* common mode settles within the first cycles after it (CM loop crossing 0.4 to
+* 0.7 MHz with 80 deg or more in the cmpm bench, a time constant near 0.3 us),
 * so the plan's 16 cycles from enable end earlier on bias-good, as the plan allows
 * where shown at every corner: the wake, gain and slot benches at all four.
 xk0  ckgb all1 ck0 vdd vss reapia_capnet_nor2
