@@ -5,6 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SLOTRUN := build/signoff/reapia.sim.slot/spec/slot/tt
 HEADER  := build/header_tt.spice
+SEQDIR  := build/testmode
+SEQLIB  := $(SEQDIR)/testmode_seq.so
+SEQSRC  := benches/testmode_seq.sv rtl/reapia_seq.sv
 
 # signoff's parallel runs: two, as on the 2-core machine that the CI budget of
 # 160 core-minutes is set for (one on a single core). Each ngspice run of the
@@ -22,7 +25,7 @@ BASEPYTHON := $(shell command -v python3)
 PYTHON     := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: slot test unit signoff r3 duty sens sampler crossings tol clean layout layout-plot
+.PHONY: slot test unit signoff r3 duty sens sampler crossings tol clean layout layout-plot seq flow testmode-lib
 
 $(VENV)/installed: requirements.txt
 	@[ -n "$(BASEPYTHON)" ] || { echo "python3 is not installed"; exit 1; }
@@ -44,11 +47,34 @@ test: unit signoff
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/installed layout
+signoff: $(VENV)/installed layout $(SEQLIB)
 	@for config in $(CONFIGS); do \
 	    echo "---- $(SIGNOFF) run $$config ----"; \
 	    $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
+
+# the sequencer's RTL bench and reset test in Icarus
+seq:
+	sh benches/seq.sh seqtb
+	sh benches/seq.sh seqreset
+
+# the sequencer through OpenROAD on sky130hd (about 1.7 CPU-minutes)
+flow:
+	sh flow/run.sh
+
+# the sequencer as the testmode bench's d_cosim library, which the deck loads
+# from $$ROOT/build/testmode. vlnggen names its library after the first .v
+# source (with .sv sources only it writes ".so"), and ngspice exits with 0 when
+# Verilator fails, so the target checks for the library and renames it.
+testmode-lib: $(SEQLIB)
+
+$(SEQLIB): $(SEQSRC)
+	@mkdir -p $(SEQDIR)
+	rm -rf $(SEQDIR)/_obj_dir $(SEQDIR)/.so $@
+	cd $(SEQDIR) && ngspice vlnggen -- --top-module testmode_seq $(addprefix $(CURDIR)/,$(SEQSRC)) \
+	    > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
+	@[ -s $(SEQDIR)/.so ] || { tail -n 20 $(SEQDIR)/vlnggen.log; echo "testmode-lib: vlnggen wrote no library"; exit 1; }
+	mv $(SEQDIR)/.so $@
 
 # code change, then test entry, while enabled (plain ngspice at tt)
 $(HEADER): benches/header.spice.in

@@ -48,6 +48,40 @@ def column(table, name):
     return table[name]
 
 
+def read_values(path):
+    """Read 'name = number' lines, as ngspice's print writes them into a file.
+    A plot prefix (tran1.name) is dropped."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split("=")
+        if len(fields) != 2 or not fields[0].strip():
+            raise MeasureError(f"{path}:{number}: not a 'name = number' line")
+        name = fields[0].strip().split(".")[-1]
+        try:
+            value = float(fields[1])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} given twice")
+        values[name] = value
+    if not values:
+        raise MeasureError(f"{path}: no values")
+    return values
+
+
+def value(values, name):
+    if name not in values:
+        raise MeasureError(f"value {name!r} missing (have {', '.join(values)})")
+    return values[name]
+
+
 # ---- averages ---------------------------------------------------------------
 
 def interval_average(time, value, start, stop):
@@ -119,6 +153,45 @@ def settle_time(time, value, t_start, final, tolerance, stop, period=CHOP_PERIOD
     return first * period
 
 
+# ---- logic pins ---------------------------------------------------------------
+
+def pulses(time, level, threshold=0.5, least_width=CHOP_PERIOD / 2):
+    """(rise, fall) of each whole high pulse of a logic level (a fraction of the
+    supply). A pulse still high at the end of the record is not counted; one
+    narrower than least_width is a glitch and fails."""
+    high = level > threshold
+    if high[0]:
+        raise MeasureError("logic level high at the start of the record")
+    edges = []
+    for k in np.nonzero(high[1:] != high[:-1])[0]:
+        fraction = (threshold - level[k]) / (level[k + 1] - level[k])
+        edges.append(float(time[k] + fraction * (time[k + 1] - time[k])))
+    result = list(zip(edges[0::2], edges[1::2]))
+    for rise, fall in result:
+        if fall - rise < least_width:
+            raise MeasureError(f"pulse of {(fall - rise) * 1e9:.1f} ns at {rise:.4e} s")
+    return result
+
+
+def steady_bit(time, level, start, stop, threshold=0.5, name="logic level"):
+    """The logic value held over [start, stop]; fails if it changes there."""
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"interval {start:.3e} to {stop:.3e} outside the data")
+    inside = (time > start) & (time < stop)
+    samples = np.concatenate((np.interp([start, stop], time, level), level[inside]))
+    high = samples > threshold
+    if high.all():
+        return 1
+    if not high.any():
+        return 0
+    raise MeasureError(f"{name} changes between {start:.4e} and {stop:.4e} s")
+
+
+def code_of_bits(bits):
+    """Gain code from pin values, least significant first."""
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
 # ---- figures ----------------------------------------------------------------
 
 def gain_error_db(output, source, gain):
@@ -144,3 +217,27 @@ def nominal_gain(code):
     if not 0 <= code <= 7:
         raise MeasureError(f"gain code {code}")
     return 2 ** min(code, 5)
+
+
+def ladder_step_3sigma_db(total, step, neighbour, units, width, length, trial,
+                          body_extra, body_match, head_match):
+    """Error of a ladder's one-unit step at 3 sigma of the unit's matching, in dB.
+
+    From an operating point of a string of units whose step unit is longer by
+    trial (um): that unit's change against a neighbour gives the body's share of
+    the unit (the body is length + body_extra long), which weights the kit's
+    body (per sqrt(w l)) and head (per sqrt(w)) matching. With the other units'
+    spread, the step's sigma is sqrt((units - 1) / units) of the unit's."""
+    if not total > 0 or not neighbour > 0 or not trial > 0:
+        raise MeasureError("string voltages and trial length must be positive")
+    unit_change = step / neighbour - 1
+    if not unit_change > 0:
+        raise MeasureError(f"the longer unit drops no more than its neighbour ({unit_change:.3g})")
+    body_share = unit_change / trial * (length + body_extra)
+    if not 0 < body_share <= 1:
+        raise MeasureError(f"body share {body_share:.3f} of the unit")
+    sigma = math.sqrt((body_match * body_share) ** 2 / (width * length)
+                      + (head_match * (1 - body_share)) ** 2 / width)
+    step_error = units * step / total - 1
+    scale = 3 * sigma * math.sqrt(units / (units - 1)) / unit_change
+    return 20 * math.log10(1 + step_error * scale), sigma, 1 - body_share

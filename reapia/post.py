@@ -216,13 +216,113 @@ def r3(table):
     return figures
 
 
+# ---- test mode ------------------------------------------------------------------
+
+# the tester averages the last 32 of each code's 64 cycles, before its strobe
+STROBE_WINDOW = 32
+TEST_CODES = (0, 1)
+LADDER_UNITS = 64
+
+
+def pin_code(table, start, stop):
+    """Gain code held on the g pins over [start, stop]."""
+    time = m.column(table, "time")
+    bits = [m.steady_bit(time, m.column(table, f"code{k}"), start, stop, name=f"g{k}") for k in range(3)]
+    return m.code_of_bits(bits)
+
+
+def window_figures(table, start, periods, code):
+    """Gain error against G x ref/64 and the tap step over one window."""
+    time = m.column(table, "time")
+    vout = m.window_average(time, m.column(table, "vod"), start, periods)
+    vin = m.window_average(time, m.column(table, "vtest"), start, periods)
+    step = m.window_average(time, m.column(table, "vstep"), start, periods)
+    return m.gain_error_db(vout, vin, m.nominal_gain(code)), step, vin
+
+
+def ladder(values):
+    names = ("string_total", "string_step", "string_neighbour", "unit_width", "unit_length",
+             "trial_length", "body_extra", "body_match", "head_match")
+    total, step, neighbour, width, length, trial, extra, body, head = (
+        m.value(values, name) for name in names)
+    error, sigma, head_share = m.ladder_step_3sigma_db(
+        total, step, neighbour, LADDER_UNITS, width, length, trial, extra, body, head)
+    return {"ladder_step_3sigma_db": error, "ladder_unit_sigma_pct": sigma * 100,
+            "ladder_head_share": head_share}
+
+
+def entry_reset(table, first_strobe):
+    """Length of the vg reset that test entry restarts. The first reset (after
+    enable) must have ended before lsel rose, so the entry finds vg floating, and
+    the restart must begin within a period of lsel and end before the first
+    strobe's window."""
+    time, reset = m.column(table, "time"), m.column(table, "reset")
+    released = m.first_crossing(time, reset, 0.5, rising=False)
+    entry = m.first_crossing(time, m.column(table, "select"), 0.5)
+    if released > entry:
+        raise m.MeasureError(f"test entry at {entry:.4e} s before the first reset ended")
+    later = time > released
+    restarts = m.pulses(time[later], reset[later])
+    if not restarts or not 0 <= restarts[0][0] - entry < m.CHOP_PERIOD:
+        raise m.MeasureError(f"no reset restart at test entry ({entry:.4e} s)")
+    rise, fall = restarts[0]
+    if fall > first_strobe - STROBE_WINDOW * m.CHOP_PERIOD:
+        raise m.MeasureError("the entry reset reaches into the first window")
+    return fall - rise
+
+
+def testmode(table, values):
+    """Test-mode entry and the first codes, windows taken from the strobe: the
+    last STROBE_WINDOW periods before each strobe's rising edge, with lsel high
+    and the code read from the g pins, in the sequencer's order."""
+    time = m.column(table, "time")
+    strobes = m.pulses(time, m.column(table, "pulse"))
+    if len(strobes) < len(TEST_CODES):
+        raise m.MeasureError(f"{len(strobes)} strobes, at least {len(TEST_CODES)} expected")
+    figures = {"strobes": len(strobes)}
+    figures["entry_reset_us"] = entry_reset(table, strobes[0][0]) * 1e6
+    errors = []
+    for expected, (rise, _) in zip(TEST_CODES, strobes):
+        start = rise - STROBE_WINDOW * m.CHOP_PERIOD
+        if m.steady_bit(time, m.column(table, "select"), start, rise, name="lsel") != 1:
+            raise m.MeasureError(f"lsel low before the strobe at {rise:.4e} s")
+        code = pin_code(table, start, rise)
+        if code != expected:
+            raise m.MeasureError(f"code {code} before the strobe at {rise:.4e} s, {expected} expected")
+        error, step, vin = window_figures(table, start, STROBE_WINDOW, code)
+        figures[f"gain_error_code{code}_db"] = error
+        figures[f"tap_step_code{code}_mv"] = step * 1e3
+        figures[f"tap_error_code{code}_db"] = 20 * math.log10(step / vin)
+        errors.append(error)
+    figures["gain_error_db"] = m.worst(errors)
+    figures.update(ladder(values))
+    return figures
+
+
+def testfs(table):
+    """Full-scale test input: test and lsel held high, code from the g pins."""
+    time = m.column(table, "time")
+    spans = windows(table)
+    if len(spans) != 1:
+        raise m.MeasureError(f"{len(spans)} windows, one expected")
+    start, periods = spans[0]
+    stop = start + periods * m.CHOP_PERIOD
+    if m.steady_bit(time, m.column(table, "select"), start, stop, name="lsel") != 1:
+        raise m.MeasureError("test and lsel not both high in the window")
+    code = pin_code(table, start, stop)
+    error, step, vin = window_figures(table, start, periods, code)
+    vod = m.window_average(time, m.column(table, "vod"), start, periods)
+    return {"gain_error_db": error, "vod_v": vod, "tap_step_mv": step * 1e3,
+            "tap_error_db": 20 * math.log10(step / vin)}
+
+
 BENCHES = {"slot": slot, "wake": wake, "gain": gain, "sampler": sampler, "chop": chop,
-           "supply": supply, "sleep": sleep, "startup": startup, "r3": r3}
+           "supply": supply, "sleep": sleep, "startup": startup, "r3": r3, "testfs": testfs}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="reapia.post")
-    parser.add_argument("bench", choices=sorted(BENCHES) + ["pm", "cmpm", "noise"])
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["pm", "cmpm", "noise", "testmode"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--plot", help="PNG of both outputs, in the run folder (slot)")
     args = parser.parse_args(argv)
@@ -239,6 +339,10 @@ def main(argv=None):
         elif args.bench == "cmpm":
             table = m.read_table(os.path.join(args.dir, "cmpm_dc.txt"), scale="v-sweep")
             figures.update(cmpm(table))
+        elif args.bench == "testmode":
+            table = m.read_table(os.path.join(args.dir, "testmode.txt"))
+            values = m.read_values(os.path.join(args.dir, "testmode_ladder.txt"))
+            figures.update(testmode(table, values))
         elif args.bench not in ("pm", "noise"):
             table = m.read_table(os.path.join(args.dir, f"{args.bench}.txt"))
             figures.update(BENCHES[args.bench](table))

@@ -137,3 +137,71 @@ def test_missing_column_fails(tmp_path):
     assert table["vod"][1] == 1
     with pytest.raises(m.MeasureError):
         m.column(table, "vid")
+
+
+# ---- logic pins and printed values ----------------------------------------------
+
+def square_pulses(edges, stop=10e-6, step=10e-9):
+    time = np.linspace(0, stop, int(round(stop / step)) + 1)
+    level = np.zeros_like(time)
+    for rise, fall in edges:
+        level[(time >= rise) & (time < fall)] = 1.0
+    return time, level
+
+
+def test_pulses_give_both_edges_of_each_whole_pulse():
+    time, level = square_pulses([(2e-6, 3e-6), (6e-6, 7e-6), (9.5e-6, 11e-6)])
+    found = m.pulses(time, level)
+    assert len(found) == 2
+    assert found[0][0] == pytest.approx(2e-6, abs=10e-9)
+    assert found[0][1] == pytest.approx(3e-6, abs=10e-9)
+    assert found[1][0] == pytest.approx(6e-6, abs=10e-9)
+
+
+def test_pulses_fail_on_a_glitch_or_a_high_start():
+    time, level = square_pulses([(2e-6, 2.1e-6)])
+    with pytest.raises(m.MeasureError, match="pulse of"):
+        m.pulses(time, level)
+    time, level = square_pulses([(0.0, 1e-6)])
+    with pytest.raises(m.MeasureError, match="start"):
+        m.pulses(time, level)
+
+
+def test_steady_bit_reads_a_held_level_and_fails_on_a_change():
+    time, level = square_pulses([(2e-6, 6e-6)])
+    assert m.steady_bit(time, level, 3e-6, 5e-6) == 1
+    assert m.steady_bit(time, level, 6.5e-6, 9e-6) == 0
+    with pytest.raises(m.MeasureError):
+        m.steady_bit(time, level, 5e-6, 7e-6)
+    with pytest.raises(m.MeasureError):
+        m.steady_bit(time, level, 8e-6, 11e-6)
+
+
+def test_code_of_bits_least_significant_first():
+    assert m.code_of_bits([1, 0, 0]) == 1
+    assert m.code_of_bits([0, 1, 1]) == 6
+    assert m.code_of_bits([1, 0, 1]) == 5
+
+
+def test_read_values_drops_the_plot_prefix():
+    values = m.read_values(CASES / "testmode_ladder.txt")
+    assert values["string_total"] == 1.2
+    assert values["string_step"] == pytest.approx(1.9005926851e-02)
+    assert values["head_match"] == pytest.approx(6.3e-2)
+
+
+def test_read_values_fails_on_garbled_missing_or_repeated(tmp_path):
+    with pytest.raises(m.MeasureError, match=":2:"):
+        m.read_values(CASES / "testmode_ladder_garbled.txt")
+    with pytest.raises(m.MeasureError):
+        m.read_values(tmp_path / "absent.txt")
+    twice = tmp_path / "twice.txt"
+    twice.write_text("tran1.a = 1\nconst.a = 2\n")
+    with pytest.raises(m.MeasureError, match="twice"):
+        m.read_values(twice)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n")
+    with pytest.raises(m.MeasureError):
+        m.read_values(empty)
+    with pytest.raises(m.MeasureError):
+        m.value({"a": 1.0}, "b")

@@ -2,6 +2,7 @@
 # test_post.py  bench figures from synthetic tables with known answers
 # ---------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +10,7 @@ import pytest
 from reapia import measure as m
 from reapia import post
 
+CASES = Path(__file__).parent / "cases"
 T = m.CHOP_PERIOD
 
 
@@ -243,3 +245,221 @@ def test_gain_needs_a_steady_code_and_its_input():
     del table["vid"]
     with pytest.raises(m.MeasureError):
         post.gain(table)
+
+
+# ---- test mode ---------------------------------------------------------------------
+
+def sequencer_table(factors=(1.0, 1.0), codes=(0, 1), release=12.5e-6, stop=140.7e-6, strobe_output=None):
+    """The sequencer's timeline: lsel and code 0 at release, 64 cycles a code,
+    strobe in each code's 64th cycle; gin at code 6 before release."""
+    time = np.linspace(0, stop, int(round(stop / 10e-9)) + 1)
+    vtest = np.full_like(time, 1.2 / 64)
+    running = time >= release
+    code = np.where(running, np.where(time >= release + 64 * T, codes[1], codes[0]), 6)
+    factor = np.where(time >= release + 64 * T, factors[1], factors[0])
+    changes = [release, release + 64 * T]
+    since = np.min([np.where(time >= c, time - c, np.inf) for c in changes], axis=0)
+    settled = np.where(np.isfinite(since), 1 - np.exp(-np.clip(since - 8 * T, 0, None) / 0.5e-6), 0)
+    settled = np.where(since < 8 * T, 0, settled)
+    vod = np.where(running, (2.0 ** code) * factor * vtest * settled, 0)
+    vod = vod + 0.002 * np.sin(2 * np.pi * time / T)
+    strobe = np.zeros_like(time)
+    for c in changes:
+        inside = (time >= c + 63 * T) & (time < c + 64 * T)
+        strobe[inside] = 1.0
+        if strobe_output is not None:
+            vod[inside] = strobe_output
+    reset = np.where(time < 8.5e-6, 1.0, 0.0)
+    for c in changes:
+        reset[(time >= c + 2e-9) & (time < c + 8 * T)] = 1.0
+    return {
+        "time": time,
+        "vod": vod,
+        "vtest": vtest,
+        "vstep": vtest * 0.999,
+        "reset": reset,
+        "en": (time > 0.5e-6).astype(float),
+        "pulse": strobe,
+        "select": running.astype(float),
+        "code0": (code % 2).astype(float),
+        "code1": ((code // 2) % 2).astype(float),
+        "code2": ((code // 4) % 2).astype(float),
+    }
+
+
+def string_values(trial=0.17, head=115.0, body_per_um=114.0, length=11.0, extra=0.247, units=64):
+    """Operating point of a string of units R(l) = head + body_per_um (l + extra)
+    from 1.2 V, the step's unit longer by trial."""
+    unit = head + body_per_um * (length + extra)
+    longer = head + body_per_um * (length + trial + extra)
+    current = 1.2 / ((units - 1) * unit + longer)
+    return {"string_total": 1.2, "string_step": current * longer, "string_neighbour": current * unit,
+            "unit_width": 2.85, "unit_length": length, "trial_length": trial,
+            "body_extra": extra, "body_match": 2.06e-2, "head_match": 6.3e-2}
+
+
+def expected_ladder_db(head=115.0, body_per_um=114.0, length=11.0, extra=0.247):
+    body = body_per_um * (length + extra)
+    share = body / (body + head)
+    sigma = math.sqrt((2.06e-2 * share) ** 2 / (2.85 * length) + (6.3e-2 * (1 - share)) ** 2 / 2.85)
+    return 20 * math.log10(1 + 3 * sigma * math.sqrt(63 / 64)), sigma
+
+
+def test_testmode_figures_known_answers():
+    figures = post.testmode(sequencer_table(factors=(0.99, 0.98)), string_values())
+    assert figures["strobes"] == 2
+    assert figures["entry_reset_us"] == pytest.approx(8.0, abs=0.02)
+    assert figures["gain_error_code0_db"] == pytest.approx(20 * math.log10(0.99), abs=2e-4)
+    assert figures["gain_error_code1_db"] == pytest.approx(20 * math.log10(0.98), abs=2e-4)
+    assert figures["gain_error_db"] == figures["gain_error_code1_db"]
+    assert figures["tap_step_code0_mv"] == pytest.approx(18.75 * 0.999, rel=1e-6)
+    assert figures["tap_error_code1_db"] == pytest.approx(20 * math.log10(0.999), abs=1e-6)
+
+
+def test_testmode_picks_the_worse_code_in_either_order():
+    for factors in ((0.99, 1.03), (1.03, 0.99)):
+        figures = post.testmode(sequencer_table(factors=factors), string_values())
+        assert figures["gain_error_db"] == pytest.approx(20 * math.log10(1.03), abs=2e-4)
+
+
+def test_testmode_catches_a_factor_of_two():
+    figures = post.testmode(sequencer_table(factors=(1.0, 0.5)), string_values())
+    assert figures["gain_error_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_testmode_window_ends_at_the_strobe_rise():
+    # an output of zero in each strobe cycle is outside the tester's window; a
+    # window ending at the strobe's fall would read 1/32 less, -0.28 dB
+    figures = post.testmode(sequencer_table(strobe_output=0.0), string_values())
+    assert figures["gain_error_db"] == pytest.approx(0.0, abs=2e-3)
+
+
+def test_testmode_counts_every_whole_strobe():
+    table = sequencer_table(stop=205e-6)
+    third = (table["time"] >= 12.5e-6 + 191 * T) & (table["time"] < 12.5e-6 + 192 * T)
+    table["pulse"][third] = 1.0
+    assert post.testmode(table, string_values())["strobes"] == 3
+
+
+def test_testmode_needs_the_codes_in_order_with_lsel_high():
+    with pytest.raises(m.MeasureError, match="code 1"):
+        post.testmode(sequencer_table(codes=(1, 0)), string_values())
+    table = sequencer_table()
+    table["select"][(table["time"] > 60e-6) & (table["time"] < 61e-6)] = 0.0
+    with pytest.raises(m.MeasureError, match="lsel"):
+        post.testmode(table, string_values())
+
+
+def test_testmode_fails_with_one_strobe_or_a_missing_column():
+    table = sequencer_table(stop=100e-6)
+    with pytest.raises(m.MeasureError, match="1 strobes"):
+        post.testmode(table, string_values())
+    table = sequencer_table()
+    del table["vstep"]
+    with pytest.raises(m.MeasureError):
+        post.testmode(table, string_values())
+    values = string_values()
+    del values["head_match"]
+    with pytest.raises(m.MeasureError):
+        post.testmode(sequencer_table(), values)
+
+
+def test_ladder_step_known_answer_and_trial_independence():
+    expected, sigma = expected_ladder_db()
+    for trial in (0.05, 0.17, 0.5):
+        figures = post.ladder(string_values(trial=trial))
+        assert figures["ladder_step_3sigma_db"] == pytest.approx(expected, rel=1e-2)
+        assert figures["ladder_unit_sigma_pct"] == pytest.approx(sigma * 100, rel=1e-6)
+    # a longer unit halves the head's share and the body's sigma falls with sqrt(l)
+    longer, _ = expected_ladder_db(length=22.0)
+    assert post.ladder(string_values(length=22.0))["ladder_step_3sigma_db"] == pytest.approx(longer, rel=1e-2)
+    assert longer < 0.75 * expected
+
+
+def test_ladder_head_matching_counts():
+    values = string_values()
+    values["head_match"] = 0.0
+    body_only = post.ladder(values)["ladder_step_3sigma_db"]
+    share = 114.0 * 11.247 / (114.0 * 11.247 + 115.0)
+    assert body_only == pytest.approx(20 * math.log10(1 + 3 * 2.06e-2 * share / math.sqrt(2.85 * 11)
+                                                      * math.sqrt(63 / 64)), rel=1e-2)
+    assert body_only < post.ladder(string_values())["ladder_step_3sigma_db"]
+
+
+def test_ladder_fails_on_a_shorter_or_unchanged_unit():
+    for ratio in (0.99, 1.0):
+        values = string_values()
+        values["string_step"] = values["string_neighbour"] * ratio
+        with pytest.raises(m.MeasureError):
+            post.ladder(values)
+
+
+def write_testmode_run(folder, table):
+    names = list(table)
+    with open(folder / "testmode.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name][::10] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_testmode_command_reads_both_files(tmp_path, capsys):
+    write_testmode_run(tmp_path, sequencer_table(factors=(0.99, 0.99)))
+    (tmp_path / "testmode_ladder.txt").write_text((CASES / "testmode_ladder.txt").read_text())
+    assert post.main(["testmode", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "strobes = 2\n" in out
+    assert "gain_error_db = -0.087" in out
+    assert "ladder_step_3sigma_db = " in out
+
+
+def test_testmode_command_fails_on_a_garbled_or_missing_ladder_file(tmp_path, capsys):
+    write_testmode_run(tmp_path, sequencer_table())
+    assert post.main(["testmode", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "testmode_ladder.txt").write_text((CASES / "testmode_ladder_garbled.txt").read_text())
+    assert post.main(["testmode", "--dir", str(tmp_path)]) == 1
+
+
+def full_scale_table(factor=1.0, code=5, select=1.0):
+    time = np.linspace(0, 26.5e-6, 2651)
+    vtest = np.full_like(time, 1.2 / 64)
+    vod = (2 ** min(code, 5)) * factor * vtest * (1 - np.exp(-np.clip(time - 9e-6, 0, None) / 1e-6))
+    return {
+        "time": time,
+        "vod": vod + 0.01 * np.sin(2 * np.pi * time / T),
+        "vtest": vtest,
+        "vstep": vtest,
+        "win": ((time >= 21.5e-6) & (time < 25.5e-6)).astype(float),
+        "select": np.full_like(time, select),
+        "code0": np.full_like(time, code % 2),
+        "code1": np.full_like(time, (code // 2) % 2),
+        "code2": np.full_like(time, code // 4),
+    }
+
+
+def test_testfs_full_scale_known_answer():
+    figures = post.testfs(full_scale_table(factor=0.98))
+    assert figures["gain_error_db"] == pytest.approx(20 * math.log10(0.98), abs=2e-3)
+    assert figures["vod_v"] == pytest.approx(0.6 * 0.98, rel=2e-3)
+    assert post.testfs(full_scale_table(factor=0.5))["gain_error_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_testfs_needs_the_test_input_and_its_code():
+    with pytest.raises(m.MeasureError, match="lsel"):
+        post.testfs(full_scale_table(select=0.0))
+    # the nominal gain is the pins' code, 16 here
+    assert post.testfs(full_scale_table(code=4))["gain_error_db"] == pytest.approx(0.0, abs=2e-3)
+
+
+def test_testmode_needs_the_entry_to_find_vg_floating_and_restart_the_reset():
+    table = sequencer_table()
+    table["reset"] = np.where(table["time"] < 13e-6, 1.0, 0.0)
+    with pytest.raises(m.MeasureError, match="before the first reset ended"):
+        post.testmode(table, string_values())
+    table = sequencer_table()
+    table["reset"] = np.where(table["time"] < 8.5e-6, 1.0, 0.0)
+    with pytest.raises(m.MeasureError, match="no reset restart"):
+        post.testmode(table, string_values())
+    table = sequencer_table()
+    table["reset"][(table["time"] >= 12.5e-6) & (table["time"] < 50e-6)] = 1.0
+    with pytest.raises(m.MeasureError, match="first window"):
+        post.testmode(table, string_values())

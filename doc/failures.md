@@ -46,6 +46,22 @@ device at L <= 20 um.
 **Mismatch spread overstated with m alone.** A kit transistor with m but no mult gets
 the mismatch of one finger. Fix: mult equal to m on every multiplied kit device.
 
+**Test input 0.2 to 0.5 dB low at gains 1 and 2.** The first testmode runs (sequencer
+in d_cosim, extracted core, default tolerance) read -0.28 dB at tt and -0.49 dB at
+ff_hot at code 0, and the figure moved by up to 0.2 dB with the step limit. Cause:
+CH1's test pair takes its boot charge and its plates' charge from the ladder taps,
+about 16 kOhm behind each, and vtn is also vcm, so the two taps rang unequally by
+about 20 mV for tens of ns after each chop edge. A 16 kOhm source on the pin pair
+cost only 0.03 dB, so the source resistance alone was not the cause. Fix: a MIM cap
+from each test tap to vss (1 pF read -0.035 dB worst over the four corners; the
+ladder now has 2 pF a tap, for its doubled units below).
+
+**Ladder step 0.117 dB at 3 sigma.** The unit (2.85 x 11 um) was sized from the
+body's 2.06 %um matching alone; the kit also mismatches each unit's heads, 8% of
+that unit's resistance, so the testmode deck's ladder check read 0.117 dB against
+the 0.1 dB of design review B4. Fix: units of 2.85 x 22 um, 0.076 dB; the ladder
+draws half the reference current.
+
 ## Capnet
 
 **Mid-rail switch resistance.** A 4/8 um transmission gate measured 1.86 kOhm at
@@ -299,6 +315,22 @@ Fix: the compensation bank grows from 10 to 13 MIM units a side (14 to 18.2 pF, 
 about 21 pF), which scales the triangle by about 0.8 and the loop's time constant at
 gain 32 from 1.4 to 1.75 us; the chop, gain and startup decks' settling windows grow
 with it. Result in the table of the README (CI run of b6a3b41).
+
+## Sequencer
+
+**Sequencer output passed codes 7, 6 and 4 at the end of the last code.** The
+routed netlist in Icarus with OpenSTA's delays, fast and slow corners: at the edge
+that ends code 5, gout went 5, 7, 6, 4, 5 within 0.35 to 0.9 ns, where it must hold
+5. Cause: the hold after the last code was a separate state (code 6) decoded back to
+5, so two code bits switched while gout had to stay still; capnet's change detector
+would restart the reset on such a pulse. Fix: the code register stays at 5 and the
+cycle count stops on the last cycle of the last code, so gout is the register itself.
+The same timing run then showed no gout change through the hold.
+
+**Magic licon.8a inside the kit's clkdlybuf4s15 buffers.** The flow's own checks
+passed, but Magic's flat full DRC of the routed sequencer marked 20 errors, two in
+each of the ten clkdlybuf4s15 buffers that repair added for ports and hold. Fix: those
+cells are excluded from the flow, and Magic's count is part of the flow's violations.
 
 ## Layout
 
