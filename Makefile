@@ -25,7 +25,7 @@ BASEPYTHON := $(shell command -v python3)
 PYTHON     := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: slot test unit signoff r3 duty sens sampler crossings tol clean layout layout-plot seq flow testmode-lib
+.PHONY: slot test unit signoff r3 duty sens sampler crossings tol clean layout layout-plot plots seq flow testmode-lib
 
 $(VENV)/installed: requirements.txt
 	@[ -n "$(BASEPYTHON)" ] || { echo "python3 is not installed"; exit 1; }
@@ -109,20 +109,21 @@ crossings: $(VENV)/installed
 	    --corner ss_cold_hv,ff_hot_lv,ff_hot_rchigh,ss_cold_rclow \
 	    --out build/crossings -j $(CROSSJOBS) | tee build/crossings_figures.txt
 
-# tolerance check (design review C2): the chop bench (mismatch sample 1 of two at tt)
-# and the wake bench (ss_cold) as signoff runs them, then each run.sp again at
-# ten times tighter reltol, with the same ngspice start-up lines as signoff's runs
+# tolerance check (design review C2): the chop bench (mismatch sample 1 of two at
+# tt, deck at 3e-4) and the wake bench (ss_cold, deck at 1e-4) as signoff runs
+# them, then each run.sp again at ten times tighter reltol, with the same ngspice
+# start-up lines as signoff's runs
 # (benches/spiceinit: sky130's hsa compatibility, one thread); a figure that moves
 # by a tenth of its row's limit (offset 50 uV, ripple 50 mV, wake-up 60 us) or
 # more fails the target
 TOLDIR ?= build/tol
 # bench:corner:samples:tighter reltol:figure:limit, ...
-TOLCASES := chop:tt:1:1e-5:offset_uv:50 chop:tt:1:1e-5:ripple_mv:50 wake:ss_cold:0:1e-5:t_wake_us:60
+TOLCASES := chop:tt:1:3e-5:offset_uv:50 chop:tt:1:3e-5:ripple_mv:50 wake:ss_cold:0:1e-5:t_wake_us:60
 tol: $(VENV)/installed layout
 	@rm -rf $(TOLDIR) && mkdir -p $(TOLDIR)
 	$(SIGNOFF) sim signoff/reapia.toml chop --corner tt --samples 2 --out $(TOLDIR)/chop -j 2 > $(TOLDIR)/chop.log
 	$(SIGNOFF) sim signoff/reapia.toml wake --corner ss_cold --samples 0 --out $(TOLDIR)/wake -j 1 > $(TOLDIR)/wake.log
-	@for b in chop:tt_sample_1:1e-5 wake:ss_cold:1e-5; do \
+	@for b in chop:tt_sample_1:3e-5 wake:ss_cold:1e-5; do \
 	    set -- $$(echo $$b | tr : ' '); run=$(TOLDIR)/$$1/spec/$$1/$$2; tight=$(TOLDIR)/$$1_tight; \
 	    [ -f $$run/run.sp ] || { echo "tol: no run in $$run"; exit 1; }; \
 	    rm -rf $$tight && cp -r $$run $$tight && rm -f $$tight/$$1.txt; \
@@ -348,6 +349,19 @@ layout:
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/reapia_core.gds doc/core_layout.png
+
+# the datasheet's model plots at tt (model/plots.py: doc/model_staircase.png,
+# model_noise.png and model_slots.png, from one run of the model bench) and the
+# routed sequencer (doc/seq_layout.png, from the flow's GDS); all are committed
+PLOTRUN := build/plots/model/spec/model/tt
+SEQGDS  := build/flow/orfs/results/sky130hd/reapia_seq/base/6_final.gds
+plots: $(VENV)/installed layout
+	rm -rf build/plots
+	$(SIGNOFF) sim signoff/reapia.toml model --corner tt --out build/plots/model -j 1
+	$(PYTHON) -m model.plots $(PLOTRUN) doc
+	sh flow/run.sh
+	$(KLAYOUT_PYTHON) layout/plot.py $(SEQGDS) doc/seq_layout.png \
+	    "make plots, from the GDS of the sequencer's OpenROAD flow, flow/run.sh"
 
 clean:
 	rm -rf build

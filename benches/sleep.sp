@@ -3,6 +3,7 @@ REAPIA power-down current
 * sleep.sp  supply and reference current with enable low
 * ---------------------------------------------------------------------------
 .include ../netlist/reapia.spice
+.include ../netlist/reapia_seqpwr.spice
 
 * supplies and reference
 vdd   vdd  0 {vdd}
@@ -38,6 +39,17 @@ clp   outp 0 2p
 cln   outn 0 2p
 
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
+
+* the test-mode sequencer's supply header, on the same vdd and en
+* The sleep figure is the product's: the amplifier and the sequencer's share,
+* which in sleep is the header block's leakage. The sequencer's rail is held at
+* 0 V by a 0 V source, the conservative stand-in for the powered-down domain
+* (the largest voltage across the off header; the block's own discharge device
+* holds the rail there too). The clamp outputs sit on nets of their own: the
+* powered-down sequencer drives nothing, and the amplifier's pins keep the
+* bench's drive above.
+xseqpwr vdd 0 en vvdd ens sq0 sq1 sq2 sq3 sq4 reapia_seqpwr
+vrail   vvdd 0 0
 
 * averaging window
 * The marker is a B source, so its edges put no breakpoints into the solver.

@@ -3,6 +3,7 @@ REAPIA test mode: entry and codes 0 and 1 through the co-simulated sequencer
 * testmode.sp  test-mode entry and first two codes, sequencer in d_cosim
 * ---------------------------------------------------------------------------
 .include ../netlist/reapia.spice
+.include ../netlist/reapia_seqpwr.spice
 
 * supplies and reference
 vdd   vdd  0 {vdd}
@@ -14,7 +15,8 @@ vclk  clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk  clks clk 100
 
 * tester pins: enable at 0.5 us, test at 11.3 us, after the first reset has
-* ended at every corner, so the entry finds vg floating; gin at code 6
+* ended at every corner, so the entry finds vg floating; gin at code 6. The
+* sequencer's delayed enable is up about 0.5 us after en, long before test.
 ven   ens   0 pwl(0 0 0.5u 0 0.502u {vdd})
 ren   ens   en    1k
 vtst  tsts  0 pwl(0 0 11.3u 0 11.302u {vdd})
@@ -32,21 +34,41 @@ vinn  inns 0 0.9
 rinp  inps inp 1k
 rinn  inns inn 1k
 
+* the sequencer's supply header: the rail vvdd, the delayed enable seqen to the
+* sequencer's en, and the clamps on its five outputs, which are the amplifier's
+* pins g0 to g2 and lsel and the tester's strobe
+xseqpwr vdd 0 en vvdd seqen g0 g1 g2 lsel strobe reapia_seqpwr
+
 * sequencer, Verilator library from make testmode-lib
 * The vectors are testmode_seq's pins[5:0] = {gin, test, en, clk} and
-* drive[4:0] = {strobe, lsel, gout}, most significant bit first.
-asense [gin2 gin1 gin0 test en clk] [dgin2 dgin1 dgin0 dtest den dclk] sense
+* drive[4:0] = {strobe, lsel, gout}, most significant bit first. Its en is the
+* header block's delayed enable, seqen.
+asense [gin2 gin1 gin0 test seqen clk] [dgin2 dgin1 dgin0 dtest den dclk] sense
 aseq   [dgin2 dgin1 dgin0 dtest den dclk] [dstrobe dlsel dg2 dg1 dg0] sequencer
 adrive [dstrobe dlsel dg2 dg1 dg0] [strobed lseld g2d g1d g0d] drive
 .model sense     adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.1n fall_delay=0.1n)
 .model sequencer d_cosim(simulation="$ROOT/build/testmode/testmode_seq.so" delay=0.5n)
 .model drive     dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=2n t_fall=2n)
-rg0   g0d     g0     1k
-rg1   g1d     g1     1k
-rg2   g2d     g2     1k
-rlsel lseld   lsel   1k
-rstb  strobed strobe 1k
+* The co-simulated sequencer knows no supply: each output is scaled by the
+* rail, as its cells' output stages run from vvdd, and reaches its pin, where
+* the block's clamp sits, through 1 kOhm.
+bg0   g0r     0 v = v(g0d) * v(vvdd) / {vdd}
+bg1   g1r     0 v = v(g1d) * v(vvdd) / {vdd}
+bg2   g2r     0 v = v(g2d) * v(vvdd) / {vdd}
+blsel lselr   0 v = v(lseld) * v(vvdd) / {vdd}
+bstb  stbr    0 v = v(strobed) * v(vvdd) / {vdd}
+rg0   g0r     g0     1k
+rg1   g1r     g1     1k
+rg2   g2r     g2     1k
+rlsel lselr   lsel   1k
+rstb  stbr    strobe 1k
 cstb  strobe  0      2p
+
+* stand-in for the sequencer's domain on vvdd, as in the seqpwr bench: its
+* cells' input pin capacitance, 0.41 pF. Its switching charge is left out here
+* (four more solver breakpoints a period): the seqpwr bench judges the rail's
+* droop, which would only lower the pins' high level by a few percent.
+xcdom vvdd 0 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 
 * sampling load
 clp   outp 0 2p

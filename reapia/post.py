@@ -316,8 +316,102 @@ def testfs(table):
             "tap_error_db": 20 * math.log10(step / vin)}
 
 
+# ---- the sequencer's supply header ------------------------------------------------
+
+# the rail is up at 90% of vdd; an output is clamped below 10% of vdd and
+# released above 90% of it
+RAIL_UP = 0.9
+CLAMPED = 0.1
+SEQ_OUTPUTS = ("d0", "d1", "d2", "d3", "d4")
+
+
+def crossings(time, value, level):
+    """Times of the rising and of the falling crossings of level."""
+    above = value > level
+    rising, falling = [], []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (level - value[k]) / (value[k + 1] - value[k])
+        edge = float(time[k] + fraction * (time[k + 1] - time[k]))
+        (rising if above[k + 1] else falling).append(edge)
+    return rising, falling
+
+
+def crossing_after(time, value, level, start, rising=True, name="signal"):
+    """First crossing of level in the given direction after start."""
+    later = time >= start
+    if np.count_nonzero(later) < 2:
+        raise m.MeasureError(f"no data after {start:.4e} s")
+    try:
+        return m.first_crossing(time[later], value[later], level, rising)
+    except m.MeasureError:
+        raise m.MeasureError(f"{name} does not {'rise' if rising else 'fall'} through "
+                             f"{level:.3g} V after {start:.4e} s") from None
+
+
+def marked_window(table, marker):
+    """(start, stop) of the one run of whole periods where marker is high."""
+    spans = windows({"time": m.column(table, "time"), "win": m.column(table, marker)})
+    if len(spans) != 1:
+        raise m.MeasureError(f"{len(spans)} {marker} windows, one expected")
+    start, periods = spans[0]
+    return start, start + periods * m.CHOP_PERIOD
+
+
+def seqpwr(table):
+    """The sequencer's header block: sleep current of the instance whose rail is
+    held at 0 V; for the other, at each rising en the rail's rise to 90% of vdd
+    and the margin from there to ens rising (worst of the wakes), at each
+    falling en the delay of ens and of the clamps, and the rail's worst droop
+    below vdd over the droop window, where every output must be high."""
+    time = m.column(table, "time")
+    supply = m.column(table, "vdd")
+    vdd = float(np.mean(supply))
+    if not vdd > 0 or np.ptp(supply) > 1e-3 * vdd:
+        raise m.MeasureError("the supply column is not a steady positive supply")
+    half = vdd / 2
+    enable, rail, delayed = (m.column(table, name) for name in ("en", "vvdd", "ens"))
+    outputs = np.max([m.column(table, name) for name in SEQ_OUTPUTS], axis=0)
+
+    start, stop = marked_window(table, "wsleep")
+    i_sleep = m.interval_average(time, m.column(table, "isleep"), start, stop)
+
+    wakes, sleeps = crossings(time, enable, half)
+    if not wakes or not sleeps:
+        raise m.MeasureError("en must rise and fall in the record")
+    rise_times, margins = [], []
+    for edge in wakes:
+        if np.interp(edge, time, delayed) > half:
+            raise m.MeasureError(f"ens already high when en rises at {edge:.4e} s")
+        rail_up = crossing_after(time, rail, RAIL_UP * vdd, edge, name="the rail")
+        ens_up = crossing_after(time, delayed, half, edge, name="ens")
+        rise_times.append(rail_up - edge)
+        margins.append(ens_up - rail_up)
+    ens_falls, clamp_times = [], []
+    for edge in sleeps:
+        ens_falls.append(crossing_after(time, delayed, half, edge, rising=False, name="ens") - edge)
+        clamp_times.append(crossing_after(time, outputs, CLAMPED * vdd, edge, rising=False,
+                                          name="the highest output") - edge)
+
+    start, stop = marked_window(table, "wdroop")
+    inside = (time >= start) & (time <= stop)
+    if np.interp(start, time, enable) < half or np.any(enable[inside] < half):
+        raise m.MeasureError("en low in the droop window")
+    below = max(float(np.max(rail[inside] - m.column(table, name)[inside])) for name in SEQ_OUTPUTS)
+    if below > CLAMPED * vdd:
+        raise m.MeasureError(f"an output {below:.3g} V below the rail in the droop window: "
+                             "a clamp holds it while enabled")
+    droop = float(np.max(supply[inside] - rail[inside]))
+    return {"i_sleep_na": i_sleep * 1e9,
+            "t_rail_ns": max(rise_times) * 1e9,
+            "ens_margin_ns": min(margins) * 1e9,
+            "ens_fall_ns": max(ens_falls) * 1e9,
+            "clamp_ns": max(clamp_times) * 1e9,
+            "droop_mv": droop * 1e3}
+
+
 BENCHES = {"slot": slot, "wake": wake, "gain": gain, "sampler": sampler, "chop": chop,
-           "supply": supply, "sleep": sleep, "startup": startup, "r3": r3, "testfs": testfs}
+           "supply": supply, "sleep": sleep, "startup": startup, "r3": r3, "testfs": testfs,
+           "seqpwr": seqpwr}
 
 
 def main(argv=None):

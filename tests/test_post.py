@@ -463,3 +463,121 @@ def test_testmode_needs_the_entry_to_find_vg_floating_and_restart_the_reset():
     table["reset"][(table["time"] >= 12.5e-6) & (table["time"] < 50e-6)] = 1.0
     with pytest.raises(m.MeasureError, match="first window"):
         post.testmode(table, string_values())
+
+
+# ---- the sequencer's supply header ------------------------------------------------
+
+SEQ_VDD = 1.8
+SEQ_WAKES = (2e-6, 12e-6)
+SEQ_SLEEP = 10e-6
+
+
+def seqpwr_table(rail_tau=50e-9, ens_delay=400e-9, dip=0.08, rail_top=1.0, stop=16e-6):
+    """Wakes at 2 and 12 us, en low at 10 us, on a 1 ns grid: the rail rises
+    as 1 - exp(-t/rail_tau) (90% at rail_tau ln 10) and falls with 100 ns; ens
+    crosses half vdd ens_delay after en rises and 1 ns after it falls; the
+    rail dips by dip at the rising clock edges 3.5 to 9.5 us and recovers in
+    30 ns; the outputs follow the rail, d3 falling with 150 ns after en; the
+    sleep instance draws 25 pA with a whole-period ripple."""
+    time = np.linspace(0, stop, int(round(stop / 1e-9)) + 1)
+    vdd = np.full_like(time, SEQ_VDD)
+    (wake1, wake2), fall = SEQ_WAKES, SEQ_SLEEP
+
+    def ramp(edge, width):
+        return np.clip((time - edge) / width + 0.5, 0, 1)
+
+    enable = SEQ_VDD * (ramp(wake1, 2e-9) - ramp(fall, 2e-9) + ramp(wake2, 2e-9))
+    delayed = SEQ_VDD * (ramp(wake1 + ens_delay, 1e-9) - ramp(fall + 1e-9, 1e-9)
+                         + ramp(wake2 + ens_delay, 1e-9))
+
+    def rise(edge):
+        return np.where(time >= edge, 1 - np.exp(-np.clip(time - edge, 0, None) / rail_tau), 0)
+
+    def decay(edge, tau):
+        return np.where(time >= edge, np.exp(-np.clip(time - edge, 0, None) / tau), 1)
+
+    up = np.where(time < fall, rise(wake1), rise(wake2))
+    rail = SEQ_VDD * rail_top * np.where((time >= fall) & (time < wake2), decay(fall, 100e-9), up)
+    for k in range(3, 10):
+        edge = k * 1e-6 + 0.5e-6 - 1e-12
+        rail = rail - np.where(time >= edge, dip * np.exp(-np.clip(time - edge, 0, None) / 30e-9), 0)
+    table = {"time": time, "vdd": vdd, "en": enable, "vvdd": rail, "ens": delayed}
+    for k in range(5):
+        table[f"d{k}"] = rail.copy()
+    slow = SEQ_VDD * rail_top * decay(fall, 150e-9)
+    sleeping = (time >= fall) & (time < wake2)
+    table["d3"] = np.where(sleeping, slow, rail)
+    table["isleep"] = 25e-12 + 5e-12 * np.sin(2 * np.pi * time / T)
+    table["wsleep"] = ((time > 1e-6) & (time < 9e-6)).astype(float)
+    table["wdroop"] = ((time > 3.2e-6) & (time < 9.8e-6)).astype(float)
+    return table
+
+
+def test_seqpwr_known_answers():
+    figures = post.seqpwr(seqpwr_table())
+    rise = 50e-9 * math.log(10) * 1e9
+    assert figures["i_sleep_na"] == pytest.approx(0.025, rel=1e-3)
+    assert figures["t_rail_ns"] == pytest.approx(rise, abs=0.5)
+    assert figures["ens_margin_ns"] == pytest.approx(400 - rise, abs=0.5)
+    assert figures["ens_fall_ns"] == pytest.approx(1.0, abs=0.1)
+    assert figures["clamp_ns"] == pytest.approx(150 * math.log(10), abs=0.5)
+    assert figures["droop_mv"] == pytest.approx(80.0, abs=0.1)
+
+
+def test_seqpwr_catches_a_doubled_droop_and_a_slow_rail():
+    assert post.seqpwr(seqpwr_table(dip=0.16))["droop_mv"] == pytest.approx(160.0, abs=0.1)
+    slow = post.seqpwr(seqpwr_table(rail_tau=100e-9))
+    assert slow["t_rail_ns"] == pytest.approx(100 * math.log(10), abs=0.5)
+    assert slow["ens_margin_ns"] == pytest.approx(400 - 100 * math.log(10), abs=0.5)
+
+
+def test_seqpwr_margin_is_negative_when_ens_rises_before_the_rail():
+    figures = post.seqpwr(seqpwr_table(ens_delay=50e-9))
+    assert figures["ens_margin_ns"] == pytest.approx(50 - 50 * math.log(10), abs=0.5)
+
+
+def test_seqpwr_fails_on_a_rail_that_never_comes_up():
+    with pytest.raises(m.MeasureError, match="the rail does not rise"):
+        post.seqpwr(seqpwr_table(rail_top=0.85))
+
+
+def test_seqpwr_fails_on_a_clamp_held_while_enabled_or_ens_high_at_the_wake():
+    table = seqpwr_table()
+    table["d2"] = np.zeros_like(table["time"])
+    with pytest.raises(m.MeasureError, match="a clamp holds it"):
+        post.seqpwr(table)
+    table = seqpwr_table()
+    table["ens"] = np.full_like(table["time"], SEQ_VDD)
+    with pytest.raises(m.MeasureError, match="ens already high"):
+        post.seqpwr(table)
+
+
+def test_seqpwr_fails_on_a_missing_column():
+    table = seqpwr_table()
+    del table["ens"]
+    with pytest.raises(m.MeasureError, match="'ens' missing"):
+        post.seqpwr(table)
+
+
+def write_seqpwr_run(folder, table):
+    names = ["time", "vdd", "en", "vvdd", "ens", "d0", "d1", "d2", "d3", "d4", "isleep", "wsleep", "wdroop"]
+    rows = np.column_stack([table[name] for name in names])
+    with open(folder / "seqpwr.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows)
+
+
+def test_seqpwr_command_prints_figures_and_fails_on_a_garbled_or_missing_table(tmp_path, capsys):
+    write_seqpwr_run(tmp_path, seqpwr_table())
+    assert post.main(["seqpwr", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    for name in ("i_sleep_na", "t_rail_ns", "ens_margin_ns", "ens_fall_ns", "clamp_ns", "droop_mv"):
+        assert f"{name} = " in printed
+    lines = (tmp_path / "seqpwr.txt").read_text().splitlines()
+    lines[100] = lines[100].replace(" ", " x", 1)
+    (tmp_path / "seqpwr.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["seqpwr", "--dir", str(tmp_path)]) == 1
+    assert "could not convert" in capsys.readouterr().err
+    (tmp_path / "seqpwr.txt").unlink()
+    assert post.main(["seqpwr", "--dir", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -332,6 +332,22 @@ passed, but Magic's flat full DRC of the routed sequencer marked 20 errors, two 
 each of the ten clkdlybuf4s15 buffers that repair added for ports and hold. Fix: those
 cells are excluded from the flow, and Magic's count is part of the flow's violations.
 
+**Sequencer leakage over the sleep limit (fixed).** The flow's Liberty leakage of the
+routed sequencer at ff_100C_1v95 is 584.6 nA (its 12 flip-flops 217.7 nA), 587.6 nA
+with the amplifier's 3.0 nA against 200 nA. Fix: a supply header block,
+reapia_seqpwr (pfet 4/0.5 from vdd to the sequencer's rail, a discharge device,
+10 pF of MIM on the rail, a delayed enable and clamps on the five outputs). The
+sleep bench with the block at ff_hot read 2.976 nA against 2.954 nA without it.
+
+**Header block's enable gate overstressed at ff_hot (fixed).** The first NAND of en
+and the delayed node x had x on the bottom device; x's fall after en coupled the
+stack node to -0.1 V, 2.08 V across the top nfet for 1.5 us at ff_hot (seqpwr deck
+at reltol 1e-5, every node saved). Fix: en drives the bottom device.
+
+**Header bench's switching charge never ended.** An ngspice `pulse` with a pulse
+width of 0 stays high, so the domain stand-in's current source never turned off
+and the rail fell to -1.1 V. Fix: a 1 ps width.
+
 ## Layout
 
 **Drawn core behind the netlist, twice.** `signoff extract` failed LVS after the
