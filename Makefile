@@ -9,14 +9,16 @@ SEQDIR  := build/testmode
 SEQLIB  := $(SEQDIR)/testmode_seq.so
 SEQSRC  := benches/testmode_seq.sv rtl/reapia_seq.sv
 
-# signoff's parallel runs: two, as on the 2-core machine that the CI budget of
-# 160 core-minutes is set for (one on a single core). Each ngspice run of the
-# whole amplifier is memory-bound: chop mismatch sample 1 of commit 63a008c took
-# 138 s with two runs on this 8-core machine and 230 s in that commit's CI run at
-# four at once, which summed 170 core-minutes in 43 minutes of wall time. More
-# runs at once finish sooner here but spend more core-minutes than the 2-core
-# machine would.
-JOBS := $(shell n=$$(nproc 2>/dev/null || echo 1); [ $$n -gt 2 ] && n=2; echo $$n)
+# signoff's parallel runs: one a core, at most four. On this 8-core machine a
+# clean-clone CI of commit 84d489d, stopped after 14 gain runs, took 85 s a
+# gain run at two at once, against 59 s in the record of b6a3b41; scaled by
+# that, the whole CI with the test mode and the model would take about as long
+# as CI's limit of 120 minutes at two at once. Each ngspice run of the whole
+# amplifier is memory-bound (chop mismatch sample 1 of commit 63a008c took
+# 138 s with two runs on an 8-core machine and 230 s at four at once there), so
+# more runs at once spend more core-minutes; on a 2-core machine the CI takes
+# two at once.
+JOBS := $(shell n=$$(nproc 2>/dev/null || echo 1); [ $$n -gt 4 ] && n=4; echo $$n)
 
 # python packages in a venv of the project's own; the bench posts that signoff
 # starts find its python3 first on PATH
