@@ -112,7 +112,7 @@ crossings: $(VENV)/installed
 	    --out build/crossings -j $(CROSSJOBS) | tee build/crossings_figures.txt
 
 # tolerance check (design review C2): the chop bench (mismatch sample 1 of two at
-# tt, deck at 3e-4) and the wake bench (ss_cold, deck at 1e-4) as signoff runs
+# tt, deck at 1e-4) and the wake bench (ss_cold, deck at 1e-4) as signoff runs
 # them, then each run.sp again at ten times tighter reltol, with the same ngspice
 # start-up lines as signoff's runs
 # (benches/spiceinit: sky130's hsa compatibility, one thread); a figure that moves
@@ -120,12 +120,12 @@ crossings: $(VENV)/installed
 # more fails the target
 TOLDIR ?= build/tol
 # bench:corner:samples:tighter reltol:figure:limit, ...
-TOLCASES := chop:tt:1:3e-5:offset_uv:50 chop:tt:1:3e-5:ripple_mv:50 wake:ss_cold:0:1e-5:t_wake_us:60
+TOLCASES := chop:tt:1:1e-5:offset_uv:50 chop:tt:1:1e-5:ripple_mv:50 wake:ss_cold:0:1e-5:t_wake_us:60
 tol: $(VENV)/installed layout
 	@rm -rf $(TOLDIR) && mkdir -p $(TOLDIR)
 	$(SIGNOFF) sim signoff/reapia.toml chop --corner tt --samples 2 --out $(TOLDIR)/chop -j 2 > $(TOLDIR)/chop.log
 	$(SIGNOFF) sim signoff/reapia.toml wake --corner ss_cold --samples 0 --out $(TOLDIR)/wake -j 1 > $(TOLDIR)/wake.log
-	@for b in chop:tt_sample_1:3e-5 wake:ss_cold:1e-5; do \
+	@for b in chop:tt_sample_1:1e-5 wake:ss_cold:1e-5; do \
 	    set -- $$(echo $$b | tr : ' '); run=$(TOLDIR)/$$1/spec/$$1/$$2; tight=$(TOLDIR)/$$1_tight; \
 	    [ -f $$run/run.sp ] || { echo "tol: no run in $$run"; exit 1; }; \
 	    rm -rf $$tight && cp -r $$run $$tight && rm -f $$tight/$$1.txt; \

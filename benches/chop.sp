@@ -55,17 +55,16 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 * 57.8 uV (design failures, chop offset off by 46 uV).
 bwin  win 0 v = ((time >= 20u) && (time < 23u)) || ((time >= 33.5u) && (time < 35.5u)) ? 1 : 0
 
-* The offset is judged at the offset level, so a tolerance that a ten times
-* tighter rerun does not move by a tenth of the limit: at reltol 1e-3 one
-* mismatch sample's period averages climbed from 36 to 63 uV over 10 us after
-* the reset. Mismatch samples 1 and 2 at tt (circuit of commit 42232b8) read
-* 10.67 and 8.90 uV at 3e-4, 11.19 and 11.23 uV at 1e-4 and 11.30 and 10.07 uV
-* at 3e-5, ripple within 0.16 mV, and 3e-4 takes about two thirds of the time
-* of 1e-4; make tol reruns the deck at 3e-5. At 1e-4 the 20 ns step limit read
-* one sample at 11.43 uV against 11.50 uV at 10 ns, in four fifths of the time.
+* The offset is judged at the offset level, so ten times the default tolerance:
+* at reltol 1e-3 one mismatch sample's period averages climbed from 36 to 63 uV
+* over 10 us after the reset, where 1e-4 holds them at 11.5 uV from the first
+* period. make tol reruns the deck at 1e-5. At 1e-4 the 20 ns step limit reads
+* that sample at 11.43 uV against 11.50 uV at 10 ns, in four fifths of the time.
+* 3e-4 took two thirds of the time but moved three of 19 mismatch samples by 5.6
+* to 7.8 uV from 1e-4 (design failures, chop deck at 3e-4).
 * KLU is the sparse solver: the same figures, a third of the default solver's
 * factor time.
-.options reltol=3e-4 klu
+.options reltol=1e-4 klu
 
 .control
 set wr_singlescale

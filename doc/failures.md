@@ -387,3 +387,12 @@ now runs two at once, as the 2-core machine that the budget is set for would: th
 clean-clone run of b6a3b41 summed 155.3 core-minutes in 78 minutes (chop 91.3, gain
 27.6, wake 14.0, slot 9.5, startup 9.4), within 160, with the deck lengths grown by
 the compensation fix (ripple, above).
+
+**Chop deck at 3e-4 (reverted).** To make room in CI for the test mode and the
+model, the chop deck ran at reltol 3e-4: mismatch samples 1 and 2 at tt read 10.67
+and 8.90 uV against 11.30 and 10.07 uV at 3e-5, in two thirds of the time of 1e-4.
+The clean-clone CI of 1ae9842 then ran all samples at 3e-4; against the 1e-4 run of
+the same draw (CI of 42232b8, stopped after 19 samples) the offsets moved by 2.9 uV
+rms and by 7.8, 5.7 and 5.6 uV on samples 5, 11 and 17, beyond a tenth of the
+50 uV limit. Cause: two samples were too few to show the tolerance's spread. Fix:
+the deck is back at 1e-4.
