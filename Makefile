@@ -9,15 +9,13 @@ SEQDIR  := build/testmode
 SEQLIB  := $(SEQDIR)/testmode_seq.so
 SEQSRC  := benches/testmode_seq.sv rtl/reapia_seq.sv
 
-# signoff's parallel runs: one a core, at most four. On this 8-core machine a
-# clean-clone CI of commit 84d489d, stopped after 14 gain runs, took 85 s a
-# gain run at two at once, against 59 s in the record of b6a3b41; scaled by
-# that, the whole CI with the test mode and the model would take about as long
-# as CI's limit of 120 minutes at two at once. Each ngspice run of the whole
-# amplifier is memory-bound (chop mismatch sample 1 of commit 63a008c took
-# 138 s with two runs on an 8-core machine and 230 s at four at once there), so
-# more runs at once spend more core-minutes; on a 2-core machine the CI takes
-# two at once.
+# signoff's parallel runs: one a core, at most four. The clean-clone CI of
+# commit dba2844 summed 198 core-minutes of ngspice runs (chop 95, gain 34,
+# testmode 18, wake 15, slot 12, startup 11) in 51 minutes of wall time at four
+# at once on this 8-core machine; at two at once that is about 100 minutes, near
+# CI's limit of 120. Its gain runs took 73 s each at four at once, 85 s at two
+# in a stopped run of 84d489d, so four at once spend no more core-minutes here.
+# On a 2-core machine the CI takes two at once.
 JOBS := $(shell n=$$(nproc 2>/dev/null || echo 1); [ $$n -gt 4 ] && n=4; echo $$n)
 
 # python packages in a venv of the project's own; the bench posts that signoff

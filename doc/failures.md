@@ -112,7 +112,7 @@ and the slot's output railed. Fix: CH2 a low-Vt transmission gate (2/0.15 and 4/
 **Gain sensitive to the tolerance with the bootstrapped CH2.** The same ss_cold code-3
 run read -0.06 dB at reltol 1e-3 (plain ngspice) and +0.29 dB at 1e-4, and +0.87 dB
 through signoff: the late CH2 edge made the result depend on the step. The
-transmission-gate CH2 was not rerun at 1e-4 in this issue; at tt the previous circuit
+transmission-gate CH2 was not rerun at 1e-4; at tt the previous circuit
 moved by 0.015 and 0.033 dB (codes 3 and 5) from 1e-3 to 1e-4.
 
 **Bootstrapped switches that never turned on (fixed).** `make crossings` at ss,
@@ -230,7 +230,7 @@ at 1e-5.
 
 **Chop offset moved 25 to 29 uV with the step limit.** To save sign-off time, the chop
 deck was tried at the default tolerance with a 20 ns step limit. Two mismatch samples
-at tt (extracted core, input-pair cascodes, runs in build/lead) gave:
+at tt (extracted core, input-pair cascodes) gave:
 
 | Sample | 1e-3, 20 ns | 1e-3, 10 ns | 1e-4, 20 ns | 1e-4, 10 ns | 1e-5, 10 ns |
 |---|---|---|---|---|---|
@@ -396,3 +396,13 @@ the same draw (CI of 42232b8, stopped after 19 samples) the offsets moved by 2.9
 rms and by 7.8, 5.7 and 5.6 uV on samples 5, 11 and 17, beyond a tenth of the
 50 uV limit. Cause: two samples were too few to show the tolerance's spread. Fix:
 the deck is back at 1e-4.
+
+**CI over its budget with the test mode and the model (open).** The clean-clone CI of
+dba2844 summed 198 core-minutes of ngspice runs against 160: chop 95.0, gain 34.2,
+testmode 18.0 (four corners), wake 14.9, slot 12.0, startup 10.6, model 4.5, the
+planted faults 4.0, testfs 2.0, flow 1.0, the rest 1.9. The whole-amplifier runs
+take longer on this machine than in the record of b6a3b41 (a chop sample 190 s
+against 183 s, a gain run 73 s against 59 s). At two runs at once the whole CI
+would take about 100 minutes of the 120-minute limit, so signoff now runs up to
+four at once (51 minutes). Tried, besides the chop deck at 3e-4 above: the wake deck
+at 3e-4 (27 against 26 us at 3e-5, a fifth of its time saved, not taken).
