@@ -79,7 +79,9 @@ wall time at four runs at once on 8 cores, and its ngspice runs summed 198
 core-minutes against the budget of 160: chop 95.0 (30 samples), gain 34.2 (28 runs),
 testmode 18.0, wake 14.9, slot 12.0, startup 10.6, model 4.5, the planted faults 4.0,
 testfs 2.0, flow 1.0, the rest 1.9. On a 2-core machine that is about 100 minutes.
-The miss stays on the pending list (ci_core_minutes), with what was tried.
+The clean-clone CI of cfb1286 (these documents) gave the same figures in 54
+minutes and 210 core-minutes. The miss stays on the pending list (ci_core_minutes),
+with what was tried.
 
 ## Commands
 
