@@ -125,18 +125,22 @@ def peak_to_peak(time, value, start, periods, period=CHOP_PERIOD):
 
 # ---- edges and settling -----------------------------------------------------
 
+def crossings(time, value, level):
+    """Every crossing of level, in order: its times, each interpolated between
+    the samples on either side, and whether each is rising."""
+    above = value > level
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - value[k]) / (value[k + 1] - value[k])
+    return time[k] + fraction * (time[k + 1] - time[k]), above[k + 1]
+
+
 def first_crossing(time, value, level, rising=True):
     """First time the waveform crosses level in the given direction."""
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    if len(index) == 0:
+    times, up = crossings(time, value, level)
+    times = times[up == rising]
+    if len(times) == 0:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
-    k = index[0]
-    fraction = (level - value[k]) / (value[k + 1] - value[k])
-    return float(time[k] + fraction * (time[k + 1] - time[k]))
+    return float(times[0])
 
 
 def settle_time(time, value, t_start, final, tolerance, stop, period=CHOP_PERIOD):
@@ -159,13 +163,9 @@ def pulses(time, level, threshold=0.5, least_width=CHOP_PERIOD / 2):
     """(rise, fall) of each whole high pulse of a logic level (a fraction of the
     supply). A pulse still high at the end of the record is not counted; one
     narrower than least_width is a glitch and fails."""
-    high = level > threshold
-    if high[0]:
+    if level[0] > threshold:
         raise MeasureError("logic level high at the start of the record")
-    edges = []
-    for k in np.nonzero(high[1:] != high[:-1])[0]:
-        fraction = (threshold - level[k]) / (level[k + 1] - level[k])
-        edges.append(float(time[k] + fraction * (time[k + 1] - time[k])))
+    edges = [float(t) for t in crossings(time, level, threshold)[0]]
     result = list(zip(edges[0::2], edges[1::2]))
     for rise, fall in result:
         if fall - rise < least_width:

@@ -22,17 +22,14 @@ FLAT_TOLERANCE = SETTLE_TOLERANCE / 2
 BIAS_TOLERANCE = 0.1
 
 
-def windows(table, period=m.CHOP_PERIOD):
-    """(start, whole periods) of each run of win above one half."""
-    time, marker = m.column(table, "time"), m.column(table, "win")
-    high = marker > 0.5
-    if high[0] or high[-1]:
+def windows(table, period=m.CHOP_PERIOD, marker="win"):
+    """(start, whole periods) of each run of the marker column above one half."""
+    time, level = m.column(table, "time"), m.column(table, marker)
+    if level[0] > 0.5 or level[-1] > 0.5:
         raise m.MeasureError("window marker high at an end of the record")
     result = []
-    for k in np.nonzero(high[1:] != high[:-1])[0]:
-        fraction = (0.5 - marker[k]) / (marker[k + 1] - marker[k])
-        edge = time[k] + fraction * (time[k + 1] - time[k])
-        if high[k + 1]:
+    for edge, rising in zip(*m.crossings(time, level, 0.5)):
+        if rising:
             start = edge
         else:
             periods = int(math.floor((edge - start) / period + 1e-3))
@@ -325,17 +322,6 @@ CLAMPED = 0.1
 SEQ_OUTPUTS = ("d0", "d1", "d2", "d3", "d4")
 
 
-def crossings(time, value, level):
-    """Times of the rising and of the falling crossings of level."""
-    above = value > level
-    rising, falling = [], []
-    for k in np.nonzero(above[1:] != above[:-1])[0]:
-        fraction = (level - value[k]) / (value[k + 1] - value[k])
-        edge = float(time[k] + fraction * (time[k + 1] - time[k]))
-        (rising if above[k + 1] else falling).append(edge)
-    return rising, falling
-
-
 def crossing_after(time, value, level, start, rising=True, name="signal"):
     """First crossing of level in the given direction after start."""
     later = time >= start
@@ -350,7 +336,7 @@ def crossing_after(time, value, level, start, rising=True, name="signal"):
 
 def marked_window(table, marker):
     """(start, stop) of the one run of whole periods where marker is high."""
-    spans = windows({"time": m.column(table, "time"), "win": m.column(table, marker)})
+    spans = windows(table, marker=marker)
     if len(spans) != 1:
         raise m.MeasureError(f"{len(spans)} {marker} windows, one expected")
     start, periods = spans[0]
@@ -375,8 +361,9 @@ def seqpwr(table):
     start, stop = marked_window(table, "wsleep")
     i_sleep = m.interval_average(time, m.column(table, "isleep"), start, stop)
 
-    wakes, sleeps = crossings(time, enable, half)
-    if not wakes or not sleeps:
+    edges, rising = m.crossings(time, enable, half)
+    wakes, sleeps = edges[rising], edges[~rising]
+    if not len(wakes) or not len(sleeps):
         raise m.MeasureError("en must rise and fall in the record")
     rise_times, margins = [], []
     for edge in wakes:
