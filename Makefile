@@ -25,7 +25,7 @@ BASEPYTHON := $(shell command -v python3)
 PYTHON     := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: slot test unit signoff r3 duty sens sampler crossings tol clean layout layout-plot plots seq flow testmode-lib
+.PHONY: slot test unit signoff r3 duty sens sampler crossings tol clean layout layout-plot plots seq flow testmode-lib gain-mismatch
 
 $(VENV)/installed: requirements.txt
 	@[ -n "$(BASEPYTHON)" ] || { echo "python3 is not installed"; exit 1; }
@@ -57,6 +57,20 @@ signoff: $(VENV)/installed layout $(SEQLIB)
 seq:
 	sh benches/seq.sh seqtb
 	sh benches/seq.sh seqreset
+
+# full-scale gain error under mismatch (design review D5, fresh review F4), not in
+# CI: the gain bench at codes 0 and 5, 30 samples at ss_cold and at ss_hot on
+# the drawn core (120 runs of about 80 s, about 160 core-minutes), then mean and
+# mean +/- 3 sigma of the gain error and the output common mode
+GMMJOBS ?= $(JOBS)
+gain-mismatch: $(VENV)/installed layout
+	rm -rf build/gain_mismatch
+	$(SIGNOFF) sim mismatch/gain.toml gain --corner ss_cold,ss_hot --at code=0,5 --samples 30 \
+	    --out build/gain_mismatch -j $(GMMJOBS) > build/gain_mismatch.log 2>&1 || \
+	    { tail -n 20 build/gain_mismatch.log; echo "gain-mismatch: signoff sim failed"; exit 1; }
+	$(PYTHON) -m reapia.spread build/gain_mismatch/spec/gain --samples 30 \
+	    --figure gain_error_db --figure out_cm_mv > build/gain_mismatch_figures.txt; \
+	    st=$$?; cat build/gain_mismatch_figures.txt; exit $$st
 
 # the sequencer through OpenROAD on sky130hd (about 1.7 CPU-minutes)
 flow:

@@ -71,7 +71,8 @@ save outp outn inps inns ens win code
 run
 let vod  = v(outp) - v(outn)
 let vid  = v(inps) - v(inns)
+let voc  = (v(outp) + v(outn)) / 2
 let en   = v(ens)
-wrdata gain.txt vod vid en win code
+wrdata gain.txt vod vid en win code voc
 .endc
 .end

@@ -81,6 +81,7 @@ dev l5   n 0.42  0.5  1  qb    phi1  vss   ;# xl5: set
 dev l6   n 0.42  0.5  1  qb    q     vss   ;# xl6: hold
 dev l7   p 1.68  0.5  1  qbl   phi1  vdd   ;# xl7: series pair
 dev l8   p 1.68  0.5  1  qb    q     qbl   ;# xl8: series pair
+dev l9   n 0.42  0.5  1  qb    enb   vss   ;# xl9: clear to phase 1 while en is low
 dev i3   n 0.42  0.5  1  qc    q     vss   ;# xi3: qc from q
 dev i4   p 0.84  0.5  1  qc    q     vdd   ;# xi4
 dev i5   n 0.42  0.5  1  qs    qb    vss   ;# xi5: qs from qb
@@ -129,7 +130,7 @@ proc row {stack name pattern} { lappend ::ROWS [list $stack $name $pattern] }
 row L sink1  {t dv | skA | skB t skB | skA | dv t}   ;# 3x4 grid, centroids equal; middle tap (LU.2)
 row L sink2  {t dv | skA | sk0 | skB | dv  | dv t}
 row L sink3  {t dv | skB | skA | skB | skA | dv t}
-row L ch3n   {t i3 l2 l1 t d s5 s8 d | d s6 s7 d t l5 l6 i5 t}  ;# mirrored halves, latch q side left, qb side right
+row L ch3n   {t dv i3 l2 l1 t d s5 s8 d | d s6 s7 d t l5 l6 i5 l9 t}  ;# mirrored halves, latch q side left, qb side right; dv mirrors the clear l9
 row L ncas   {t d ncA*2 ncB*4 ncA*2 d t}              ;# ABBA
 row L pcas   {t d pcA*2 pcB*4 pcA*2 d t}              ;# ABBA
 row L ch3p   {t i4 l3 l4 t d s1 s4 d | d s2 s3 d t l8 l7 i6 t}  ;# mirrored halves, as ch3n

@@ -20,6 +20,8 @@ SETTLE_TOLERANCE = 1e-3
 # the final window of a wake-up run must hold within half the settling band
 FLAT_TOLERANCE = SETTLE_TOLERANCE / 2
 BIAS_TOLERANCE = 0.1
+# the output common mode set by the CMFB at vcm (datasheet, pins)
+OUTPUT_COMMON_MODE = 0.9
 
 
 def windows(table, period=m.CHOP_PERIOD, marker="win"):
@@ -100,13 +102,22 @@ def wake(table):
     return {"t_wake_us": wake_time(table, start, periods) * 1e6}
 
 
+def output_common_mode(table):
+    """The output common mode's average over each window, the one farthest from
+    its 0.9 V set point (the fresh review's F4 case: mismatch raises it)."""
+    time, voc = m.column(table, "time"), m.column(table, "voc")
+    averages = [m.window_average(time, voc, start, periods) for start, periods in windows(table)]
+    return max(averages, key=lambda average: abs(average - OUTPUT_COMMON_MODE))
+
+
 def gain(table):
-    return {"gain_error_db": m.worst(gain_errors(table, code_gain(table)))}
+    return {"gain_error_db": m.worst(gain_errors(table, code_gain(table))),
+            "out_cm_mv": output_common_mode(table) * 1e3}
 
 
 def sampler(table):
     """The gain deck's figure with a 2 pF sampler reset to vcm every cycle."""
-    return {"sampler_gain_error_db": gain(table)["gain_error_db"]}
+    return {"sampler_gain_error_db": m.worst(gain_errors(table, code_gain(table)))}
 
 
 def chop(table):

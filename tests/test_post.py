@@ -218,6 +218,7 @@ def gain_table(code=5, factor=0.99):
         "en": np.where(time > 2e-6, 1.8, 0.0),
         "win": window.astype(float),
         "code": np.full_like(time, code),
+        "voc": np.full_like(time, 0.9),
     }
 
 
@@ -236,6 +237,17 @@ def test_gain_picks_the_worse_polarity_in_either_order():
         assert post.gain(table)["gain_error_db"] == pytest.approx(20 * math.log10(0.97), abs=1e-4)
 
 
+def test_output_common_mode_known_answer_and_the_farther_window_in_either_order():
+    table = gain_table()
+    table["voc"] = np.full_like(table["time"], 0.95)
+    assert post.gain(table)["out_cm_mv"] == pytest.approx(950.0, abs=1e-6)
+    for first, second in ((0.95, 0.86), (0.86, 0.95)):
+        table["voc"] = np.where(table["time"] < 34e-6, first, second)
+        assert post.gain(table)["out_cm_mv"] == pytest.approx(950.0, abs=1e-6)
+    table["voc"] = np.where(table["time"] < 34e-6, 0.92, 0.84)
+    assert post.gain(table)["out_cm_mv"] == pytest.approx(840.0, abs=1e-6)
+
+
 def test_gain_needs_a_steady_code_and_its_input():
     table = gain_table()
     table["code"][3000:] = 4
@@ -243,6 +255,10 @@ def test_gain_needs_a_steady_code_and_its_input():
         post.gain(table)
     table = gain_table()
     del table["vid"]
+    with pytest.raises(m.MeasureError):
+        post.gain(table)
+    table = gain_table()
+    del table["voc"]
     with pytest.raises(m.MeasureError):
         post.gain(table)
 
