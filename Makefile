@@ -25,7 +25,7 @@ BASEPYTHON := $(shell command -v python3)
 PYTHON     := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: slot test unit signoff r3 duty sens sampler crossings tol clean layout layout-plot plots seq flow testmode-lib
+.PHONY: slot test unit signoff r3 duty sens sampler crossings tol stress clean layout layout-plot plots seq flow testmode-lib
 
 $(VENV)/installed: requirements.txt
 	@[ -n "$(BASEPYTHON)" ] || { echo "python3 is not installed"; exit 1; }
@@ -108,6 +108,61 @@ crossings: $(VENV)/installed
 	$(SIGNOFF) sim crossings/crossings.toml slot pm cmpm startup sleep \
 	    --corner ss_cold_hv,ff_hot_lv,ff_hot_rchigh,ss_cold_rclow \
 	    --out build/crossings -j $(CROSSJOBS) | tee build/crossings_figures.txt
+
+# device voltages of capnet's switch cells (design review D2, D3), plain ngspice
+# outside CI: benches/stress.sp at gains 1 and 32 (codes 0 and 5), input common
+# mode 0.3 and 1.1 V, at ff_hot and ss_cold, reltol 1e-5 and a 5 ns step limit.
+# Each corner's header is the tt header with the locked corner's process,
+# passives, supply and temperature, made as signoff makes its own (the kit's
+# process section with its passive corner swapped in). reapia.stress reads the
+# devices from the netlist, writes the save list into each run's deck and reads
+# its waveforms; a violation is a figure, a failed run or parse fails the target.
+# One run folder a run, STRESSJOBS at once; each run's wall time is in seconds.txt.
+STRESSDIR  ?= build/stress
+STRESSNET  ?= netlist
+STRESSJOBS ?= 2
+STRESSSTEP ?= 5n
+# corner:process:passives:vdd:temp, from signoff/reapia.limits.toml
+STRESSCORNERS := ff_hot:ff:low:1.98:85 ss_cold:ss:high:1.62:-40
+# corner:code:vicm
+STRESSCASES ?= $(foreach c,ff_hot ss_cold,$(foreach k,0 5,$(foreach v,0.3 1.1,$(c):$(k):$(v))))
+stress: $(VENV)/installed
+	@rm -rf $(STRESSDIR) && mkdir -p $(STRESSDIR)
+	@for c in $(STRESSCORNERS); do \
+	    set -- $$(echo $$c | tr : ' '); h=$(STRESSDIR)/header_$$1.spice; \
+	    sed -e 's|@PDK_ROOT@|$(PDK_ROOT)|g' -e "s|parameters_fet_tt|parameters_fet_$$2|" \
+	        -e "s|corners/tt|corners/$$2|g" -e "s|res_nom|res_$$3|" -e "s|cap_nom|cap_$$3|" \
+	        -e "s|res_typical__cap_typical|res_$$3__cap_$$3|g" \
+	        -e "s|^\.temp 27$$|.temp $$5|" -e "s|^\.param vdd=1.8$$|.param vdd=$$4|" benches/header.spice.in > $$h; \
+	    [ $$(grep -c -e "_$$2\.spice" -e "corners/$$2\.spice" -e "corners/$$2/" -e "res_$$3" -e "cap_$$3" -e "^\.temp $$5$$" -e "^\.param vdd=$$4$$" $$h) = 9 ] && \
+	    ! grep -q -e '_tt' -e '/tt' -e 'nom' -e 'typical' $$h || { echo "stress: header $$1 not made"; exit 1; }; \
+	done
+	@for c in $(STRESSCASES); do \
+	    set -- $$(echo $$c | tr : ' '); d=$(STRESSDIR)/$$1_code$$2_vicm$$3; mkdir -p $$d; \
+	    cp benches/spiceinit $$d/.spiceinit; \
+	    sed -e 's|^\.include ../netlist/reapia.spice|.include $(CURDIR)/$(STRESSDIR)/header_'$$1'.spice\n.include $(CURDIR)/$(STRESSNET)/reapia.spice|' \
+	        -e "s|^\.param code = 0$$|.param code = $$2|" -e "s|^\.param vicm = 0.9$$|.param vicm = $$3|" \
+	        -e "s|^\.tran 1n {tend} 0 5n$$|.tran 1n {tend} 0 $(STRESSSTEP)|" benches/stress.sp > $$d/stress.sp; \
+	    [ $$(grep -c -e "header_$$1.spice" -e "^\.param code = $$2$$" -e "^\.param vicm = $$3$$" \
+	        -e "^\.tran 1n {tend} 0 $(STRESSSTEP)$$" $$d/stress.sp) = 4 ] || { echo "stress: $$d/stress.sp not set"; exit 1; }; \
+	    $(PYTHON) -m reapia.stress saves $$d/stress.sp $(STRESSNET)/reapia.spice > $$d/saves.log || \
+	        { cat $$d/saves.log; exit 1; }; \
+	done
+	@for c in $(STRESSCASES); do set -- $$(echo $$c | tr : ' '); echo $$1_code$$2_vicm$$3; done | \
+	    xargs -P $(STRESSJOBS) -I{} sh -c 'cd $(STRESSDIR)/{} && s=$$(date +%s.%N) && \
+	        ngspice -b stress.sp > stress.log 2>&1; st=$$?; \
+	        echo "$$(date +%s.%N) $$s" | awk "{ printf \"%.1f\n\", \$$1 - \$$2 }" > seconds.txt; \
+	        [ $$st = 0 ] && [ -s stress.txt ] || { tail -n 20 stress.log; echo "stress: ngspice failed in {}"; exit 1; }' || \
+	    { echo "stress: a run failed"; exit 1; }
+	@for c in $(STRESSCASES); do \
+	    set -- $$(echo $$c | tr : ' '); n=$$1_code$$2_vicm$$3; d=$(STRESSDIR)/$$n; \
+	    echo "---- $$n: $$1, code $$2, vicm $$3 V, reltol 1e-5, step limit $(STRESSSTEP), schematic, $$(cat $$d/seconds.txt) s"; \
+	    $(PYTHON) -m reapia.stress report $$d/stress.sp $(STRESSNET)/reapia.spice $$d/stress.txt --out $$d || exit 1; \
+	done > $(STRESSDIR)/cases.txt; st=$$?; cat $(STRESSDIR)/cases.txt; [ $$st = 0 ] || { echo "stress: a parse failed"; exit 1; }
+	@{ echo "---- worst over the cases"; \
+	   $(PYTHON) -m reapia.stress worst $$(for c in $(STRESSCASES); do set -- $$(echo $$c | tr : ' '); echo $(STRESSDIR)/$$1_code$$2_vicm$$3; done) && \
+	   cat $(STRESSDIR)/*/seconds.txt | awk '{ s += $$1 } END { printf "ngspice runs: %d, %.1f core-minutes\n", NR, s / 60 }'; \
+	} > $(STRESSDIR)/worst.txt; st=$$?; cat $(STRESSDIR)/worst.txt; exit $$st
 
 # tolerance check (design review C2): the chop bench (mismatch sample 1 of two at
 # tt, deck at 1e-4) and the wake bench (ss_cold, deck at 1e-4) as signoff runs

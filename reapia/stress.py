@@ -1,0 +1,410 @@
+# ---------------------------------------------------------------------------
+# stress.py  device voltages of capnet's switch cells against the
+#            specification's device-voltage rule
+# ---------------------------------------------------------------------------
+# The rule (architecture, "Device voltages"): no two of a device's drain, gate
+# and source more than 1.98 V apart for longer than 1 ns, nor ever more than
+# 2.2 V apart; gate and body count while the channel is off; no junction
+# forward by 0.4 V for longer than 1 ns. "Longer than 1 ns" is read as one
+# single excursion beyond the level; the total time beyond it is reported too.
+#
+# Resolution: a pair counts as beyond a level only where it exceeds it by more
+# than the solver's own tolerance on a node near 2 V at the deck's reltol 1e-5
+# (reltol x 2 V plus ngspice's vntol of 1 uV, 21 uV). At ff_hot the supply is
+# 1.98 V itself, and a device across the rails reads 1.98 V give or take that
+# tolerance; such readings are not excursions.
+#
+# Channel off: an nfet whose Vgs and Vgd are both below 0.3 V, a pfet whose Vsg
+# and Vdg are both below 0.3 V (below threshold at every corner, weak inversion
+# at most). The gate-to-body voltage counts only at those time points.
+# Junctions: an nfet's body above its drain or source, a pfet's drain or source
+# above its body (the well).
+#
+# The devices are read from the netlist: every MOSFET (the kit's nfet and pfet
+# subcircuits, terminals d g s b) inside an instance of one of CELLS, reached
+# through the hierarchy from the bench deck's top-level instances. Node names
+# are ngspice's flattened ones (xdut.xcapnet.xch1.top); ground (0) reads 0 V.
+#
+#   python -m reapia.stress saves DECK NETLIST      write the save list into DECK
+#   python -m reapia.stress report DECK NETLIST WAVE --out DIR
+#   python -m reapia.stress worst CASE_DIR...       the worst over cases
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from reapia import measure as m
+
+CELLS = ("reapia_capnet_bsin", "reapia_capnet_bssel", "reapia_capnet_tgfb",
+         "reapia_capnet_tgs", "reapia_capnet_tgd", "reapia_capnet_drv")
+PAIR_LIMIT = 1.98        # V, for no longer than PAIR_TIME
+PAIR_ABSOLUTE = 2.2      # V, never
+JUNCTION_LIMIT = 0.4     # V forward, for no longer than JUNCTION_TIME
+PAIR_TIME = 1e-9
+JUNCTION_TIME = 1e-9
+OFF_THRESHOLD = 0.3      # V: channel off while both Vgs and Vgd (pfet: Vsg, Vdg) are below
+RESOLUTION = 1e-5 * 2.0 + 1e-6   # V: reltol 1e-5 of 2 V plus vntol, read as no excursion
+GROUND = ("0", "gnd")
+WAVE = "stress.txt"
+PAIRS = ("d-s", "g-s", "g-d", "g-b off")
+JUNCTIONS = ("b-d", "b-s")
+
+
+class StressError(Exception):
+    pass
+
+
+# ---- the netlist ---------------------------------------------------------------
+
+def fet_type(model):
+    """'n' or 'p' for the kit's MOSFETs, None for any other model."""
+    for kind in "np":
+        if model.startswith(f"sky130_fd_pr__{kind}fet_"):
+            return kind
+    return None
+
+
+def is_kit_device(model):
+    return model.startswith("sky130_fd_pr__")
+
+
+def cards(path):
+    """(file, line number, words) of each card, lower case, continuations joined,
+    comments dropped."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StressError(f"cannot read {path}: {error}") from error
+    result = []
+    for number, line in enumerate(text.lower().split("\n"), start=1):
+        line = line.split(";")[0].split("$ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not result:
+                raise StressError(f"{path}:{number}: continuation with nothing before it")
+            result[-1][2].extend(line[1:].split())
+        else:
+            result.append((path, number, line.split()))
+    return result
+
+
+def read_netlist(path, seen=None):
+    """Subcircuits of a netlist and the files it includes: name -> (ports, body
+    cards)."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return {}
+    seen.add(path)
+    subckts, current = {}, None
+    for file, number, words in cards(path):
+        head = words[0]
+        if head == ".include":
+            if len(words) != 2:
+                raise StressError(f"{file}:{number}: .include needs one file")
+            subckts.update(read_netlist(path.parent / words[1].strip("\"'"), seen))
+        elif head == ".subckt":
+            if current is not None or len(words) < 2:
+                raise StressError(f"{file}:{number}: cannot read this .subckt")
+            ports = [word for word in words[2:] if "=" not in word]
+            current = (words[1], ports, [])
+        elif head == ".ends":
+            if current is None:
+                raise StressError(f"{file}:{number}: .ends without .subckt")
+            subckts[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append((file, number, words))
+    if current is not None:
+        raise StressError(f"{path}: .subckt {current[0]} has no .ends")
+    return subckts
+
+
+def top_instances(deck):
+    """The deck's own x cards outside any subcircuit."""
+    inside, result = False, []
+    for card in cards(deck):
+        head = card[2][0]
+        if head == ".subckt":
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif not inside and head.startswith("x"):
+            result.append(card)
+    return result
+
+
+def instance_parts(card):
+    """(name, nodes, model) of an x card: the model is its last word without '='."""
+    file, number, words = card
+    plain = [word for word in words if "=" not in word]
+    if len(plain) < 3:
+        raise StressError(f"{file}:{number}: cannot read the instance {' '.join(words)}")
+    return plain[0], plain[1:-1], plain[-1]
+
+
+def devices(deck, netlist, cells=CELLS):
+    """Each MOSFET inside an instance of one of cells: dicts of path, cell, type
+    and the flattened nodes d, g, s, b."""
+    subckts = read_netlist(netlist)
+    found = []
+
+    def walk(card, prefix, nets, cell):
+        name, nodes, model = instance_parts(card)
+        mapped = [node if node in GROUND else nets.get(node, prefix + node) for node in nodes]
+        kind = fet_type(model)
+        if kind is not None:
+            if len(mapped) != 4:
+                raise StressError(f"{card[0]}:{card[1]}: {name} has {len(mapped)} terminals, not d g s b")
+            if cell is not None:
+                found.append(dict(path=prefix + name, cell=cell, type=kind,
+                                  **dict(zip("dgsb", mapped))))
+            return
+        if is_kit_device(model):
+            return
+        if model not in subckts:
+            raise StressError(f"{card[0]}:{card[1]}: no subcircuit {model} for {name}")
+        ports, body = subckts[model]
+        if len(ports) != len(mapped):
+            raise StressError(f"{card[0]}:{card[1]}: {name} has {len(mapped)} nodes, {model} {len(ports)} ports")
+        inner = dict(zip(ports, mapped))
+        for inner_card in body:
+            if inner_card[2][0].startswith("x"):
+                walk(inner_card, prefix + name + ".", inner, model if model in cells else cell)
+
+    for card in top_instances(deck):
+        walk(card, "", {}, None)
+    if not found:
+        raise StressError(f"no devices of {', '.join(cells)} reached from {deck}")
+    return found
+
+
+def saved_nodes(found):
+    return sorted({device[t] for device in found for t in "dgsb"} - set(GROUND))
+
+
+def write_saves(deck, netlist):
+    """Put the save list and the wrdata line in place of the deck's marked lines."""
+    nodes = saved_nodes(devices(deck, netlist))
+    vectors = [f"v({node})" for node in nodes]
+    save = "\n".join("save " + " ".join(vectors[i:i + 8]) for i in range(0, len(vectors), 8))
+    write = f"wrdata {WAVE} " + " ".join(vectors)
+    text = Path(deck).read_text()
+    for marker, lines in (("* stress: save", save), ("* stress: write", write)):
+        if text.count(marker + "\n") != 1:
+            raise StressError(f"{deck}: no single line '{marker}'")
+        text = text.replace(marker + "\n", lines + "\n")
+    Path(deck).write_text(text)
+    return len(nodes)
+
+
+# ---- the waveforms ------------------------------------------------------------
+
+def read_wave(path, nodes):
+    """Node voltages from a wrdata table (columns time, v(node), ...)."""
+    try:
+        table = m.read_table(path)
+    except m.MeasureError as error:
+        raise StressError(str(error)) from error
+    voltages = {name[2:-1] if name.startswith("v(") and name.endswith(")") else name: value
+                for name, value in table.items()}
+    missing = [node for node in nodes if node not in voltages]
+    if missing:
+        raise StressError(f"{path}: no column for {', '.join(missing[:5])}"
+                          + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+    return table["time"], voltages
+
+
+def excursions(time, value, level):
+    """Durations of each stretch of the waveform above level, each edge
+    interpolated between the samples on either side of its crossing."""
+    above = value > level
+    if not above.any():
+        return np.zeros(0)
+    times, rising = m.crossings(time, value, level)
+    starts, ends = list(times[rising]), list(times[~rising])
+    if above[0]:
+        starts.insert(0, time[0])
+    if above[-1]:
+        ends.append(time[-1])
+    return np.array(ends) - np.array(starts)
+
+
+def figure(time, value, level):
+    """Peak, longest single excursion beyond level, total time beyond it."""
+    spans = excursions(time, value, level + RESOLUTION)
+    return dict(peak=float(value.max()), longest=float(spans.max(initial=0.0)),
+                total=float(spans.sum()))
+
+
+def device_signals(device, volts):
+    """The device's pair voltages (magnitudes) and junction forward biases."""
+    d, g, s, b = (volts(device[t]) for t in "dgsb")
+    sign = 1 if device["type"] == "n" else -1          # a pfet's voltages turned
+    off = (sign * (g - s) < OFF_THRESHOLD) & (sign * (g - d) < OFF_THRESHOLD)
+    return {"d-s": np.abs(d - s), "g-s": np.abs(g - s), "g-d": np.abs(g - d),
+            "g-b off": np.where(off, np.abs(g - b), 0.0),
+            "b-d": sign * (b - d), "b-s": sign * (b - s)}
+
+
+def breaks(kind, f):
+    """Whether one kind's figures break its limit."""
+    if kind in PAIRS:
+        return f["longest"] > PAIR_TIME or f["peak"] > PAIR_ABSOLUTE + RESOLUTION
+    return f["longest"] > JUNCTION_TIME
+
+
+def measure(found, time, voltages):
+    """Each device's figures for every pair kind and junction, and whether it
+    breaks a limit."""
+    zero = np.zeros_like(time)
+    results = []
+    for device in found:
+        signals = device_signals(device, lambda node: zero if node in GROUND else voltages[node])
+        kinds = {kind: figure(time, signals[kind], PAIR_LIMIT) for kind in PAIRS}
+        kinds.update({kind: figure(time, signals[kind], JUNCTION_LIMIT) for kind in JUNCTIONS})
+        over_absolute = any(kinds[k]["peak"] > PAIR_ABSOLUTE + RESOLUTION for k in PAIRS)
+        over_long = any(kinds[k]["longest"] > PAIR_TIME for k in PAIRS)
+        junction_long = any(kinds[k]["longest"] > JUNCTION_TIME for k in JUNCTIONS)
+        results.append(dict(device, kinds=kinds, over_absolute=over_absolute, over_long=over_long,
+                            junction_long=junction_long, broken=any(breaks(k, f) for k, f in kinds.items())))
+    return results
+
+
+# ---- the report ------------------------------------------------------------------
+
+HEADER = ("cell", "kind", "device", "peak_v", "limit_v", "longest_ns", "total_ns", "over_2v2", "devices_beyond")
+
+
+def worst_rows(results):
+    """Each cell type's device with the highest peak for each pair kind and junction."""
+    rows = []
+    for cell in sorted({r["cell"] for r in results}):
+        mine = [r for r in results if r["cell"] == cell]
+        for kind in PAIRS + JUNCTIONS:
+            top = max(mine, key=lambda r: r["kinds"][kind]["peak"])
+            f = top["kinds"][kind]
+            pair = kind in PAIRS
+            rows.append((cell, kind.replace(" ", "_"), top["path"], f"{f['peak']:.3f}",
+                         f"{PAIR_LIMIT if pair else JUNCTION_LIMIT:.2f}", f"{f['longest'] * 1e9:.3f}",
+                         f"{f['total'] * 1e9:.3f}", ("yes" if f["peak"] > PAIR_ABSOLUTE + RESOLUTION else "no") if pair else "-",
+                         str(sum(breaks(kind, r["kinds"][kind]) for r in mine))))
+    return rows
+
+
+def figures(results):
+    def most(kinds, key):
+        return max(r["kinds"][k][key] for r in results for k in kinds)
+    return {"devices_read": len(results),
+            "stress_violations": sum(r["broken"] for r in results),
+            "pair_peak_v": most(PAIRS, "peak"),
+            "pair_longest_over_1v98_ns": most(PAIRS, "longest") * 1e9,
+            "pair_total_over_1v98_ns": most(PAIRS, "total") * 1e9,
+            "pair_over_2v2_devices": sum(r["over_absolute"] for r in results),
+            "pair_over_1v98_1ns_devices": sum(r["over_long"] for r in results),
+            "junction_over_0v4_1ns_devices": sum(r["junction_long"] for r in results),
+            "junction_forward_peak_v": most(JUNCTIONS, "peak"),
+            "junction_longest_over_0v4_ns": most(JUNCTIONS, "longest") * 1e9,
+            "junction_total_over_0v4_ns": most(JUNCTIONS, "total") * 1e9}
+
+
+def format_table(rows, header=HEADER):
+    widths = [max(len(str(row[i])) for row in [header] + rows) for i in range(len(header))]
+    return "\n".join("  ".join(str(v).ljust(w) for v, w in zip(row, widths)).rstrip()
+                     for row in [header] + rows) + "\n"
+
+
+def format_figures(values):
+    return "".join(f"{name} = {value:.6g}\n" if isinstance(value, float) else f"{name} = {value}\n"
+                   for name, value in values.items())
+
+
+def report(deck, netlist, wave):
+    found = devices(deck, netlist)
+    time, voltages = read_wave(wave, saved_nodes(found))
+    results = measure(found, time, voltages)
+    return worst_rows(results), figures(results), results
+
+
+RULE = (f"pairs: |V| of d-s, g-s, g-d, and g-b while the channel is off (nfet Vgs and Vgd, pfet Vsg and Vdg, "
+        f"both below {OFF_THRESHOLD} V); limit {PAIR_LIMIT} V for one excursion of {PAIR_TIME * 1e9:g} ns, "
+        f"never {PAIR_ABSOLUTE} V\n"
+        f"junctions: forward bias (nfet body above d or s, pfet d or s above the well); "
+        f"limit {JUNCTION_LIMIT} V for one excursion of {JUNCTION_TIME * 1e9:g} ns\n"
+        f"a reading within {RESOLUTION * 1e6:.0f} uV of a level (the solver's tolerance) is not beyond it\n"
+        "each row: the cell type's device with the highest peak of that kind; longest = its longest excursion, "
+        "total = all its excursions beyond the limit; devices_beyond = the cell type's devices that break "
+        "this kind's limit\n")
+
+
+# ---- the worst over cases ------------------------------------------------------
+
+def read_rows(path):
+    try:
+        lines = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    except OSError as error:
+        raise StressError(f"cannot read {path}: {error}") from error
+    if not lines or tuple(lines[0]) != HEADER or any(len(row) != len(HEADER) for row in lines[1:]) or len(lines) < 2:
+        raise StressError(f"{path}: not a stress table")
+    return [tuple(row) for row in lines[1:]]
+
+
+def worst_over(cases):
+    """Per cell and kind, the case with the highest peak; per figure, the highest
+    value and its case."""
+    rows, values = {}, {}
+    for case in cases:
+        name = Path(case).name
+        for row in read_rows(Path(case) / "table.txt"):
+            key = row[:2]
+            if key not in rows or float(row[3]) > float(rows[key][4]):
+                rows[key] = (name,) + row
+        try:
+            found = m.read_values(Path(case) / "figures.txt")
+        except m.MeasureError as error:
+            raise StressError(str(error)) from error
+        for figure_name, value in found.items():
+            if figure_name not in values or value > values[figure_name][0]:
+                values[figure_name] = (value, name)
+    return [rows[key] for key in sorted(rows)], values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m reapia.stress")
+    sub = parser.add_subparsers(dest="command", required=True)
+    saves = sub.add_parser("saves", help="write the save list into the deck's marked lines")
+    saves.add_argument("deck")
+    saves.add_argument("netlist")
+    rep = sub.add_parser("report", help="the table and figures of one run")
+    rep.add_argument("deck")
+    rep.add_argument("netlist")
+    rep.add_argument("wave")
+    rep.add_argument("--out", help="folder for table.txt and figures.txt")
+    worst = sub.add_parser("worst", help="the worst over run folders")
+    worst.add_argument("cases", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "saves":
+            print(f"{write_saves(args.deck, args.netlist)} nodes saved in {args.deck}")
+        elif args.command == "report":
+            rows, values, _ = report(args.deck, args.netlist, args.wave)
+            table, lines = format_table(rows), format_figures(values)
+            if args.out:
+                Path(args.out, "table.txt").write_text(table)
+                Path(args.out, "figures.txt").write_text(lines)
+            sys.stdout.write(RULE + table + lines)
+        else:
+            rows, values = worst_over(args.cases)
+            sys.stdout.write(format_table(rows, ("case",) + HEADER))
+            for name, (value, case) in values.items():
+                print(f"{name} = {value:.6g}  ({case})")
+    except StressError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
