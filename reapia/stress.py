@@ -240,13 +240,20 @@ def figure(time, value, level):
 
 
 def device_signals(device, volts):
-    """The device's pair voltages (magnitudes) and junction forward biases."""
+    """The device's pair voltages (magnitudes) and junction forward biases, and
+    |g-b| at each instant the channel turns off or on, interpolated between
+    samples (the gate drive crosses the threshold there, and the peak of g-b
+    while off is often that instant's)."""
     d, g, s, b = (volts(device[t]) for t in "dgsb")
     sign = 1 if device["type"] == "n" else -1          # a pfet's voltages turned
-    off = (sign * (g - s) < OFF_THRESHOLD) & (sign * (g - d) < OFF_THRESHOLD)
+    drive = np.maximum(sign * (g - s), sign * (g - d))
+    off = drive < OFF_THRESHOLD
+    k = np.nonzero(off[1:] != off[:-1])[0]
+    fraction = (OFF_THRESHOLD - drive[k]) / (drive[k + 1] - drive[k])
+    edges = np.abs((g - b)[k] + fraction * ((g - b)[k + 1] - (g - b)[k]))
     return {"d-s": np.abs(d - s), "g-s": np.abs(g - s), "g-d": np.abs(g - d),
             "g-b off": np.where(off, np.abs(g - b), 0.0),
-            "b-d": sign * (b - d), "b-s": sign * (b - s)}
+            "b-d": sign * (b - d), "b-s": sign * (b - s)}, edges
 
 
 def breaks(kind, f):
@@ -262,8 +269,9 @@ def measure(found, time, voltages):
     zero = np.zeros_like(time)
     results = []
     for device in found:
-        signals = device_signals(device, lambda node: zero if node in GROUND else voltages[node])
+        signals, edges = device_signals(device, lambda node: zero if node in GROUND else voltages[node])
         kinds = {kind: figure(time, signals[kind], PAIR_LIMIT) for kind in PAIRS}
+        kinds["g-b off"]["peak"] = max(kinds["g-b off"]["peak"], float(edges.max(initial=0.0)))
         kinds.update({kind: figure(time, signals[kind], JUNCTION_LIMIT) for kind in JUNCTIONS})
         over_absolute = any(kinds[k]["peak"] > PAIR_ABSOLUTE + RESOLUTION for k in PAIRS)
         over_long = any(kinds[k]["longest"] > PAIR_TIME for k in PAIRS)
@@ -368,7 +376,8 @@ def worst_over(cases):
         for figure_name, value in found.items():
             if figure_name not in values or value > values[figure_name][0]:
                 values[figure_name] = (value, name)
-    return [rows[key] for key in sorted(rows)], values
+    order = [kind.replace(" ", "_") for kind in PAIRS + JUNCTIONS]
+    return [rows[key] for key in sorted(rows, key=lambda key: (key[0], order.index(key[1])))], values
 
 
 def main(argv=None):

@@ -148,20 +148,31 @@ def test_gate_to_body_counts_only_while_the_channel_is_off():
     n = dict(type="n")
     g = np.array([2.1, 2.1, -0.2])        # on, on, off
     d = np.array([0.9, 0.9, 1.5])
-    signals = s.device_signals(dict(n, d="d", g="g", s="s", b="b"),
-                               {"d": d, "g": g, "s": d, "b": np.zeros(3)}.__getitem__)
+    signals, _ = s.device_signals(dict(n, d="d", g="g", s="s", b="b"),
+                                  {"d": d, "g": g, "s": d, "b": np.zeros(3)}.__getitem__)
     assert signals["g-b off"] == pytest.approx([0.0, 0.0, 0.2])
     # a pfet with its gate low is on; with its gate at the well it is off
     gp = np.array([-0.3, 1.8])
     sp = np.array([1.5, 1.5])
-    signals = s.device_signals(dict(type="p", d="d", g="g", s="s", b="b"),
-                               {"d": sp, "g": gp, "s": sp, "b": np.full(2, 1.8)}.__getitem__)
+    signals, _ = s.device_signals(dict(type="p", d="d", g="g", s="s", b="b"),
+                                  {"d": sp, "g": gp, "s": sp, "b": np.full(2, 1.8)}.__getitem__)
     assert signals["g-b off"] == pytest.approx([0.0, 0.0])
     gp = np.array([-0.3, -0.3])
     sp = np.array([0.0, 0.0])             # gate below source by 0.3: not below the threshold's 0.3, off
-    signals = s.device_signals(dict(type="p", d="d", g="g", s="s", b="b"),
-                               {"d": sp, "g": gp, "s": sp, "b": np.full(2, 1.8)}.__getitem__)
+    signals, _ = s.device_signals(dict(type="p", d="d", g="g", s="s", b="b"),
+                                  {"d": sp, "g": gp, "s": sp, "b": np.full(2, 1.8)}.__getitem__)
     assert signals["g-b off"] == pytest.approx([0.0, 0.0])
+
+
+@pytest.mark.parametrize("points", [3, 4, 1001])
+def test_gate_to_body_peak_at_turn_off_does_not_depend_on_the_samples(points):
+    # gate falls from 2.0 to 0 V over 1 ns with source and drain at 1.4 V: the
+    # channel turns off at g = 1.7 V, where g-b is 1.7 V
+    found = [dict(path="x", cell="c", type="n", d="d", g="g", s="d", b="0")]
+    time = np.linspace(0, 1e-9, points)
+    volts = {"d": np.full(points, 1.4), "g": 2.0 * (1 - time / 1e-9)}
+    gb = s.measure(found, time, volts)[0]["kinds"]["g-b off"]
+    assert gb["peak"] == pytest.approx(1.7, abs=1e-9)
 
 
 # ---- junctions -----------------------------------------------------------------------
