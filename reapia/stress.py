@@ -239,6 +239,22 @@ def figure(time, value, level):
                 total=float(spans.sum()))
 
 
+def held(time, value, level, span):
+    """The highest level that the waveform stays above for longer than span at a
+    stretch, by bisection between level and its peak (level itself where no
+    excursion beyond level lasts that long)."""
+    low, high = level, float(value.max())
+    if excursions(time, value, low + RESOLUTION).max(initial=0.0) <= span:
+        return level
+    while high - low > 1e-4:
+        middle = 0.5 * (low + high)
+        if excursions(time, value, middle + RESOLUTION).max(initial=0.0) > span:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 def device_signals(device, volts):
     """The device's pair voltages (magnitudes) and junction forward biases, and
     |g-b| at each instant the channel turns off or on, interpolated between
@@ -273,6 +289,9 @@ def measure(found, time, voltages):
         kinds = {kind: figure(time, signals[kind], PAIR_LIMIT) for kind in PAIRS}
         kinds["g-b off"]["peak"] = max(kinds["g-b off"]["peak"], float(edges.max(initial=0.0)))
         kinds.update({kind: figure(time, signals[kind], JUNCTION_LIMIT) for kind in JUNCTIONS})
+        for kind, f in kinds.items():
+            level, span = (PAIR_LIMIT, PAIR_TIME) if kind in PAIRS else (JUNCTION_LIMIT, JUNCTION_TIME)
+            f["held"] = held(time, signals[kind], level, span) if f["longest"] > span else level
         over_absolute = any(kinds[k]["peak"] > PAIR_ABSOLUTE + RESOLUTION for k in PAIRS)
         over_long = any(kinds[k]["longest"] > PAIR_TIME for k in PAIRS)
         junction_long = any(kinds[k]["longest"] > JUNCTION_TIME for k in JUNCTIONS)
@@ -283,7 +302,8 @@ def measure(found, time, voltages):
 
 # ---- the report ------------------------------------------------------------------
 
-HEADER = ("cell", "kind", "device", "peak_v", "limit_v", "longest_ns", "total_ns", "over_2v2", "devices_beyond")
+HEADER = ("cell", "kind", "device", "peak_v", "limit_v", "longest_ns", "total_ns", "held_1ns_v", "over_2v2",
+          "devices_beyond")
 
 
 def worst_rows(results):
@@ -297,7 +317,7 @@ def worst_rows(results):
             pair = kind in PAIRS
             rows.append((cell, kind.replace(" ", "_"), top["path"], f"{f['peak']:.3f}",
                          f"{PAIR_LIMIT if pair else JUNCTION_LIMIT:.2f}", f"{f['longest'] * 1e9:.3f}",
-                         f"{f['total'] * 1e9:.3f}", ("yes" if f["peak"] > PAIR_ABSOLUTE + RESOLUTION else "no") if pair else "-",
+                         f"{f['total'] * 1e9:.3f}", f"{f['held']:.4f}", ("yes" if f["peak"] > PAIR_ABSOLUTE + RESOLUTION else "no") if pair else "-",
                          str(sum(breaks(kind, r["kinds"][kind]) for r in mine))))
     return rows
 
@@ -310,12 +330,14 @@ def figures(results):
             "pair_peak_v": most(PAIRS, "peak"),
             "pair_longest_over_1v98_ns": most(PAIRS, "longest") * 1e9,
             "pair_total_over_1v98_ns": most(PAIRS, "total") * 1e9,
+            "pair_held_1ns_v": most(PAIRS, "held"),
             "pair_over_2v2_devices": sum(r["over_absolute"] for r in results),
             "pair_over_1v98_1ns_devices": sum(r["over_long"] for r in results),
             "junction_over_0v4_1ns_devices": sum(r["junction_long"] for r in results),
             "junction_forward_peak_v": most(JUNCTIONS, "peak"),
             "junction_longest_over_0v4_ns": most(JUNCTIONS, "longest") * 1e9,
-            "junction_total_over_0v4_ns": most(JUNCTIONS, "total") * 1e9}
+            "junction_total_over_0v4_ns": most(JUNCTIONS, "total") * 1e9,
+            "junction_held_1ns_v": most(JUNCTIONS, "held")}
 
 
 def format_table(rows, header=HEADER):
@@ -343,7 +365,8 @@ RULE = (f"pairs: |V| of d-s, g-s, g-d, and g-b while the channel is off (nfet Vg
         f"limit {JUNCTION_LIMIT} V for one excursion of {JUNCTION_TIME * 1e9:g} ns\n"
         f"a reading within {RESOLUTION * 1e6:.0f} uV of a level (the solver's tolerance) is not beyond it\n"
         "each row: the cell type's device with the highest peak of that kind; longest = its longest excursion, "
-        "total = all its excursions beyond the limit; devices_beyond = the cell type's devices that break "
+        "total = all its excursions beyond the limit; held_1ns_v = the highest level it stays beyond for over 1 ns "
+        "(the limit where it stays beyond none that long); devices_beyond = the cell type's devices that break "
         "this kind's limit\n")
 
 

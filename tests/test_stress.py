@@ -124,6 +124,19 @@ def test_a_rail_reading_within_the_solver_tolerance_is_no_excursion():
     assert s.figure(time, rail + s.RESOLUTION, s.PAIR_LIMIT)["longest"] == pytest.approx(90e-9, rel=0.02)
 
 
+def test_level_held_for_a_nanosecond():
+    # a 2 ns rise from 1.5 to 2.5 V and a 2 ns fall: above L for 4 (2.5 - L) ns
+    time = np.array([0.0, 2e-9, 4e-9])
+    value = np.array([1.5, 2.5, 1.5])
+    assert s.held(time, value, 1.98, 1e-9) == pytest.approx(2.25 - s.RESOLUTION, abs=2e-4)
+    assert s.held(time, value, 1.98, 3e-9) == 1.98            # beyond 1.98 V for 2.08 ns only
+    results, values, _ = run("stress_plateau_long.txt")
+    assert results["xdut.xs.xn"]["kinds"]["d-s"]["held"] == pytest.approx(2.0, abs=2e-4)
+    assert values["pair_held_1ns_v"] == pytest.approx(2.0, abs=2e-4)
+    results, values, _ = run("stress_plateau_short.txt")
+    assert values["pair_held_1ns_v"] == s.PAIR_LIMIT
+
+
 def test_excursions_at_the_record_edges():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     assert s.excursions(time, np.array([3.0, 1.0, 1.0, 3.0]), 2.0) == pytest.approx([0.5, 0.5])
@@ -192,6 +205,8 @@ def test_forward_junctions_of_nfet_and_pfet_with_their_signs():
     assert nfet_time > 1e-9 and pfet_time < 1e-9
     assert results["xdut.xs.xn"]["broken"] and not results["xdut.xs.xp"]["broken"]
     assert values["junction_forward_peak_v"] == pytest.approx(0.6)
+    assert values["junction_held_1ns_v"] == pytest.approx(0.6, abs=2e-4)
+    assert p["b-s"]["held"] == s.JUNCTION_LIMIT
     assert values["stress_violations"] == 1
 
 
