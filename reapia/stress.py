@@ -173,6 +173,9 @@ def devices(deck, netlist, cells=CELLS):
         for inner_card in body:
             if inner_card[2][0].startswith("x"):
                 walk(inner_card, prefix + name + ".", inner, model if model in cells else cell)
+            elif inner_card[2][0].startswith("m"):
+                raise StressError(f"{inner_card[0]}:{inner_card[1]}: a MOSFET card this tool does not read "
+                                  "(the kit's devices are x instances)")
 
     for card in top_instances(deck):
         walk(card, "", {}, None)

@@ -63,6 +63,13 @@ def test_an_instance_of_no_subcircuit_fails(tmp_path):
         s.devices(DECK, net)
 
 
+def test_a_mosfet_card_the_tool_cannot_read_fails(tmp_path):
+    net = tmp_path / "net.spice"
+    net.write_text(NET.read_text().replace("xc a b sky130_fd_pr__cap_mim_m3_1 w=1 l=1", "m1 a on b vss nch"))
+    with pytest.raises(s.StressError, match="MOSFET card"):
+        s.devices(DECK, net)
+
+
 def test_a_device_without_four_terminals_fails(tmp_path):
     net = tmp_path / "net.spice"
     net.write_text(NET.read_text().replace("xn a on  b vss sky130", "xn a on  b sky130"))
