@@ -118,6 +118,9 @@ crossings: $(VENV)/installed
 # devices from the netlist, writes the save list into each run's deck and reads
 # its waveforms; a violation is a figure, a failed run or parse fails the target.
 # One run folder a run, STRESSJOBS at once; each run's wall time is in seconds.txt.
+# Halving the step limit (STRESSSTEP=2.5n) at ff_hot, code 0, 1.1 V moved no
+# device's peak by more than 1.3 mV (commit 573428d). The eight runs took 22.6
+# core-minutes (commit 8c017a9).
 STRESSDIR  ?= build/stress
 STRESSNET  ?= netlist
 STRESSJOBS ?= 2
