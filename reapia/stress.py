@@ -29,6 +29,7 @@
 #   python -m reapia.stress report DECK NETLIST WAVE --out DIR
 #   python -m reapia.stress worst CASE_DIR...       the worst over cases
 import argparse
+import fnmatch
 import sys
 from pathlib import Path
 
@@ -36,8 +37,10 @@ import numpy as np
 
 from reapia import measure as m
 
+# capnet's switch cells and their drivers (drv and any variant of it), as
+# shell-style patterns of subcircuit names
 CELLS = ("reapia_capnet_bsin", "reapia_capnet_bssel", "reapia_capnet_tgfb",
-         "reapia_capnet_tgs", "reapia_capnet_tgd", "reapia_capnet_drv")
+         "reapia_capnet_tgs", "reapia_capnet_tgd", "reapia_capnet_drv*")
 PAIR_LIMIT = 1.98        # V, for no longer than PAIR_TIME
 PAIR_ABSOLUTE = 2.2      # V, never
 JUNCTION_LIMIT = 0.4     # V forward, for no longer than JUNCTION_TIME
@@ -172,7 +175,8 @@ def devices(deck, netlist, cells=CELLS):
         inner = dict(zip(ports, mapped))
         for inner_card in body:
             if inner_card[2][0].startswith("x"):
-                walk(inner_card, prefix + name + ".", inner, model if model in cells else cell)
+                listed = any(fnmatch.fnmatchcase(model, pattern) for pattern in cells)
+                walk(inner_card, prefix + name + ".", inner, model if listed else cell)
             elif inner_card[2][0].startswith("m"):
                 raise StressError(f"{inner_card[0]}:{inner_card[1]}: a MOSFET card this tool does not read "
                                   "(the kit's devices are x instances)")

@@ -51,6 +51,13 @@ def test_save_list_holds_only_the_nodes_read(tmp_path):
         s.write_saves(deck, tmp_path / "stress_net.spice")
 
 
+def test_cells_are_chosen_by_pattern():
+    found = s.devices(DECK, NET, cells=("reapia_capnet_t*",))
+    assert {d["path"] for d in found} == {"xdut.xs.xn", "xdut.xs.xp"}
+    found = s.devices(DECK, NET, cells=("inv",))
+    assert {d["path"] for d in found} == {"xdut.xi.xn", "xdut.xi.xp"}
+
+
 def test_no_device_found_fails():
     with pytest.raises(s.StressError, match="no devices"):
         s.devices(DECK, CASES / "stress_nocells.spice")
