@@ -191,19 +191,17 @@ duty: $(HEADER) $(VENV)/installed
 # plus the kit's MIM edge (0.15 um), so its capacitance grows by exactly 1%, and
 # its row reads offset per 1% of C and sigma(C) in %, from the kit's MIM
 # matching over sqrt(W L) of the drawn width and length plus that edge.
-# Kit values (models_global.spice, matching constants): nfet 3.356, pfet 5.856,
-# low-Vt nfet 5.456, low-Vt pfet 10.89 mV um; MIM 4.7e-3 um (0.47% um); MIM edge
+# Kit values (models_global.spice, matching constants): nfet 3.356, pfet 5.856
+# mV um; MIM 4.7e-3 um (0.47% um); MIM edge
 # (parameters_cap_nom.spice, sw_cap_mim_dw) 0.15 um.
 SENSDIR  ?= build/sens
 SENSNET  ?= netlist
 SENSJOBS ?= 3
 AVT_N    := 3.36
 AVT_P    := 5.86
-AVT_NL   := 5.46
-AVT_PL   := 10.89
 AC_MIM   := 0.47
 MIM_DW   := 0.15
-# case:file:instances (regular expression, or a path):gate net:n, p, nl, pl or c
+# case:file:instances (regular expression, or a path):gate net:n, p or c
 SENSCASES := \
 	none:reapia_ota:-:-:n \
 	input_pair:reapia_ota:xm1:vgp:n \
@@ -217,10 +215,10 @@ SENSCASES := \
 	ch1_pin_a:reapia_capnet:xch1/xm:g:n \
 	ch1_pin_b:reapia_capnet:xch3/xm:g:n \
 	ch1_boot_a:reapia_capnet:xch1/xcb:-:c \
-	ch2_nfet_a:reapia_capnet:xcf1/xn:on:nl \
-	ch2_pfet_a:reapia_capnet:xcf1/xp:onb:pl \
-	ch2_nfet_b:reapia_capnet:xcf2/xn:on:nl \
-	ch2_pfet_b:reapia_capnet:xcf2/xp:onb:pl \
+	ch2_nfet_a:reapia_capnet:xcf1/xn:on:n \
+	ch2_pfet_a:reapia_capnet:xcf1/xp:onb:p \
+	ch2_nfet_b:reapia_capnet:xcf2/xn:on:n \
+	ch2_pfet_b:reapia_capnet:xcf2/xp:onb:p \
 	select_5:reapia_capnet:xap/xs5/xm:g:n \
 	feedback_cap:reapia_capnet:xfp/xc:-:c \
 	input_caps:reapia_capnet:xap/xu[0-9a-z]+/xc:-:c
@@ -319,8 +317,8 @@ sens: $(HEADER) $(VENV)/installed
 	    else [ -s $(SENSDIR)/$$1/devices.txt ] || { echo "sens: no device sizes for $$1"; exit 1; }; \
 	        echo "$$1 $$offset $$(cat $(SENSDIR)/$$1/devices.txt) $$5"; fi; \
 	done > $(SENSDIR)/figures.txt
-	@awk -v cases=$(words $(SENSCASES)) -v avtn=$(AVT_N) -v avtp=$(AVT_P) -v avtnl=$(AVT_NL) -v avtpl=$(AVT_PL) -v acmim=$(AC_MIM) ' \
-	    BEGIN { avt["n"] = avtn; avt["p"] = avtp; avt["nl"] = avtnl; avt["pl"] = avtpl; avt["c"] = acmim } \
+	@awk -v cases=$(words $(SENSCASES)) -v avtn=$(AVT_N) -v avtp=$(AVT_P) -v acmim=$(AC_MIM) ' \
+	    BEGIN { avt["n"] = avtn; avt["p"] = avtp; avt["c"] = acmim } \
 	    $$1 == "none" { base = $$2; seen = 1; printf "offset with no source: %.2f uV\n", base; \
 	        printf "%-14s %5s %10s %14s %16s %10s\n", "device", "units", "W/L", "offset uV/mV", "sigma(Vt) mV", "share uV"; next } \
 	    !seen || !($$6 in avt) || !($$4 > 0) { print "sens: no base or no sizes before " $$1; bad = 1; exit 1 } \

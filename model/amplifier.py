@@ -10,7 +10,7 @@ import numpy as np
 
 from . import loop
 
-KIT_AVT = {"n": 3.36, "p": 5.86, "nl": 5.46, "pl": 10.89}   # mV um, models_global.spice
+KIT_AVT = {"n": 3.36, "p": 5.86}   # mV um, models_global.spice
 KIT_COX = 8.4e-3          # F/m^2 of the 1.8 V devices (tox 4.1 nm), for channel charge
 ADC_PERIODS = 16          # the ADC's average in a slot, whole periods (the slot bench's window)
 

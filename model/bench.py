@@ -61,8 +61,8 @@ def switch_areas(library):
     drawn: their gate area, kit type and role, for the injection shares."""
     found = {}
     cells = {"ch1_pin_a": ("reapia_capnet_bsin", "xm", "n", "ch1"),
-             "ch2_nfet_a": ("reapia_capnet_tgfb", "xn", "nl", "ch2"),
-             "ch2_pfet_a": ("reapia_capnet_tgfb", "xp", "pl", "ch2")}
+             "ch2_nfet_a": ("reapia_capnet_tgfb", "xn", "n", "ch2"),
+             "ch2_pfet_a": ("reapia_capnet_tgfb", "xp", "p", "ch2")}
     for name, (cell, device, kind, role) in cells.items():
         element = next((e for e in library[cell].elements if e.name == device), None)
         if element is None:

@@ -162,15 +162,21 @@ xpw1 nw  g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218
 xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to top while top is above vdd, holds it as g falls
 .ends
 
-* CH2 switch, a on the output, a low-Vt transmission gate
-* The outputs swing 0.6 to 1.2 V, so a bootstrap would have to start with its
-* input above vdd - Vt: a bootstrapped CH2 failed to turn on at 1.2 V out at
-* ss and -40 C (with the caps low, no feedback at all). Low-Vt devices keep the
-* gate under 6.5 kOhm over that swing at ss_cold (0.26 ns with Cfb and the plate),
-* with nothing to start.
+* CH2 switch, a on the output, a standard-Vt transmission gate whose pfet well
+* follows the output while on
+* The outputs swing 0.55 to 1.25 V. A bootstrap would have to start with its
+* input above vdd - Vt: a bootstrapped CH2 failed to turn on at 1.2 V out at ss
+* and -40 C (design failures). At ss_cold and 1.62 V the two standard devices
+* sit near threshold at mid-swing, and with the well at vdd the pfet's body
+* effect leaves a plain gate of these sizes near 50 kOhm there; with the well on
+* the output (xwa) it is 12.8 kOhm at worst (0.85 V), 1.09 ns with Cfb and the
+* plate's 85 fF (the ron bench). While off, xwv holds the well at vdd, above both
+* terminals, so no junction is forward biased whatever the other output does.
 .subckt reapia_capnet_tgfb a b on onb vdd vss
-xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6.4 kOhm worst at 0.85 V, ss_cold, with xp; 0.7 kOhm ff_hot
-xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt pfet at its least length, carries the upper half of the swing
+xn  a  on  b   vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; lower half of the swing; wider adds plate capacitance as fast as it cuts resistance
+xp  a  onb b   nw  sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58 ; upper half and mid-swing, body at the output while on; least length, off leakage at ff_hot is under 1 pA
+xwa nw onb a   nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to the output while on, carries only the well's charge
+xwv nw on  vdd nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, least leakage into the output
 .ends
 
 * vg reset switch
