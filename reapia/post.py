@@ -396,6 +396,39 @@ def seqpwr(table):
             "droop_mv": droop * 1e3}
 
 
+def ch2_plate(values):
+    """CH2's on resistance and the feedback plate's time constant at each output
+    level of the ron deck, from the plate's impedance at one frequency f:
+    zrNNN and ziNNN (Ohm) are its real and imaginary parts at the level N.NN V.
+    For Z = R / (1 + j w tau), R = |Z|^2 / Re Z and tau = -Im Z / (w Re Z).
+    Every level must give both parts, at least two levels must be there, and
+    the plate must look capacitive (Im Z < 0)."""
+    values = dict(values)
+    if "f" not in values or not values["f"] > 0:
+        raise m.MeasureError("ron: no positive frequency f")
+    omega = 2 * math.pi * values.pop("f")
+    levels = {}
+    for name, value in values.items():
+        kind, digits = name[:2], name[2:]
+        if kind not in ("zr", "zi") or len(digits) != 3 or not digits.isdigit():
+            raise m.MeasureError(f"ron: unexpected value {name}")
+        levels.setdefault(int(digits) / 100, {})[kind] = value
+    if len(levels) < 2:
+        raise m.MeasureError("ron: fewer than two output levels")
+    resistance, tau = {}, {}
+    for level, z in levels.items():
+        if set(z) != {"zr", "zi"}:
+            raise m.MeasureError(f"ron: level {level:.2f} V lacks a part of its impedance")
+        if not z["zr"] > 0 or not z["zi"] < 0:
+            raise m.MeasureError(f"ron: level {level:.2f} V: Z = {z['zr']:g} + j{z['zi']:g} is not an RC")
+        resistance[level] = (z["zr"] ** 2 + z["zi"] ** 2) / z["zr"]
+        tau[level] = -z["zi"] / (omega * z["zr"])
+    worst_r = max(resistance, key=resistance.get)
+    worst_t = max(tau, key=tau.get)
+    return {"ron_max_kohm": resistance[worst_r] / 1e3, "ron_worst_v": worst_r,
+            "tau_max_ns": tau[worst_t] * 1e9, "tau_worst_v": worst_t}
+
+
 BENCHES = {"slot": slot, "wake": wake, "gain": gain, "sampler": sampler, "chop": chop,
            "supply": supply, "sleep": sleep, "startup": startup, "r3": r3, "testfs": testfs,
            "seqpwr": seqpwr}
@@ -403,7 +436,7 @@ BENCHES = {"slot": slot, "wake": wake, "gain": gain, "sampler": sampler, "chop":
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="reapia.post")
-    parser.add_argument("bench", choices=sorted(BENCHES) + ["pm", "cmpm", "noise", "testmode"])
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["pm", "cmpm", "noise", "testmode", "ron"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--plot", help="PNG of both outputs, in the run folder (slot)")
     args = parser.parse_args(argv)
@@ -424,6 +457,8 @@ def main(argv=None):
             table = m.read_table(os.path.join(args.dir, "testmode.txt"))
             values = m.read_values(os.path.join(args.dir, "testmode_ladder.txt"))
             figures.update(testmode(table, values))
+        elif args.bench == "ron":
+            figures.update(ch2_plate(m.read_values(os.path.join(args.dir, "ron.txt"))))
         elif args.bench not in ("pm", "noise"):
             table = m.read_table(os.path.join(args.dir, f"{args.bench}.txt"))
             figures.update(BENCHES[args.bench](table))

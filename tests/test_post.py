@@ -581,3 +581,67 @@ def test_seqpwr_command_prints_figures_and_fails_on_a_garbled_or_missing_table(t
     (tmp_path / "seqpwr.txt").unlink()
     assert post.main(["seqpwr", "--dir", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+# ---- CH2's on resistance and the feedback plate's time constant (ron deck) ----------
+
+def plate_values(levels, f=10e6):
+    """The ron deck's values for a plate of R and C at each level: Z = R / (1 + j w R C)."""
+    values = {"f": f}
+    for level, (r, c) in levels.items():
+        z = r / (1 + 2j * math.pi * f * r * c)
+        key = f"{round(level * 100):03d}"
+        values["zr" + key], values["zi" + key] = z.real, z.imag
+    return values
+
+
+def test_ch2_plate_known_rc():
+    figures = post.ch2_plate(plate_values({0.55: (150.0, 60e-15), 0.85: (12.8e3, 85e-15),
+                                           1.25: (370.0, 90e-15)}))
+    assert figures["ron_max_kohm"] == pytest.approx(12.8, rel=1e-9)
+    assert figures["ron_worst_v"] == pytest.approx(0.85)
+    assert figures["tau_max_ns"] == pytest.approx(12.8e3 * 85e-15 * 1e9, rel=1e-9)
+    assert figures["tau_worst_v"] == pytest.approx(0.85)
+
+
+def test_ch2_plate_frequency_enters_the_time_constant():
+    levels = {0.8: (5e3, 80e-15), 0.9: (11e3, 85e-15)}
+    values = plate_values(levels)
+    values["f"] = 20e6                    # the same impedance read as twice the frequency
+    assert post.ch2_plate(values)["tau_max_ns"] == pytest.approx(11e3 * 85e-15 * 1e9 / 2, rel=1e-9)
+
+
+def test_ch2_plate_worst_in_either_order():
+    for levels in ({0.6: (1e3, 70e-15), 1.0: (9e3, 80e-15)}, {0.6: (9e3, 80e-15), 1.0: (1e3, 70e-15)}):
+        figures = post.ch2_plate(plate_values(levels))
+        assert figures["ron_max_kohm"] == pytest.approx(9.0, rel=1e-9)
+        assert figures["tau_max_ns"] == pytest.approx(0.72, rel=1e-9)
+
+
+def test_ch2_plate_worst_resistance_and_time_constant_apart():
+    figures = post.ch2_plate(plate_values({0.85: (10e3, 50e-15), 0.9: (8e3, 100e-15)}))
+    assert figures["ron_worst_v"] == pytest.approx(0.85)
+    assert figures["tau_worst_v"] == pytest.approx(0.9)
+    assert figures["tau_max_ns"] == pytest.approx(0.8, rel=1e-9)
+
+
+def test_ch2_plate_rejects_bad_input():
+    good = plate_values({0.55: (150.0, 60e-15), 0.85: (12.8e3, 85e-15)})
+    for broken in ({k: v for k, v in good.items() if k != "zi085"},          # a part missing
+                   {k: v for k, v in good.items() if k != "f"},              # no frequency
+                   {**good, "zi085": -good["zi085"]},                         # inductive, a sign swapped
+                   {"f": 10e6, "zr085": good["zr085"], "zi085": good["zi085"]},  # one level only
+                   {**good, "zx085": 1.0}):                                   # an unknown value
+        with pytest.raises(m.MeasureError):
+            post.ch2_plate(broken)
+
+
+def test_ron_command_reads_the_deck_file(tmp_path, capsys):
+    values = plate_values({0.55: (150.0, 60e-15), 0.85: (12.8e3, 85e-15)})
+    (tmp_path / "ron.txt").write_text("".join(f"{k} = {v:.10e}\n" for k, v in values.items()))
+    assert post.main(["ron", "--dir", str(tmp_path)]) == 0
+    assert "ron_max_kohm = 12.8" in capsys.readouterr().out
+    (tmp_path / "ron.txt").write_text("f = 1e7\nzr085 = oops\n")
+    assert post.main(["ron", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "ron.txt").unlink()
+    assert post.main(["ron", "--dir", str(tmp_path)]) == 1
