@@ -109,8 +109,23 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 
 .subckt reapia_capnet_drv a y yb vdd vss
 xn1 yb a  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives only the second stage
 xp1 yb a  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; l 0.25, pfet at 0.15 leaks 50 nA/um at ff_hot
-xn2 y  yb vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; 1 ns edge into two input switches
+xn2 y  yb vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; 1 ns edge into two CH2 gates or the core's phase latch
 xp2 y  yb vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; l 0.25 for sleep leakage
+.ends
+
+* boot-cell driver: on leads onb by one stage at both edges
+* At turn-on xnk (on) must empty h into the boot cap's bottom plate while xnb
+* (onb) still holds that plate at 0, and only then may xnd (onb) let g go: with
+* onb first, h's charge lifted both floating plates by 0.43 V with g still at 0,
+* 2.45 V from top to g at ff_hot (design failures). At turn-off the gate is still
+* pulled down one stage after on falls, well inside the 10 ns phase gap.
+.subckt reapia_capnet_drvb a on onb vdd vss
+xn1 ab  a   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives only the second stage
+xp1 ab  a   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; l 0.25 for sleep leakage
+xn2 on  ab  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; 1 ns edge into two boot cells and the third stage
+xp2 on  ab  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; l 0.25 for sleep leakage
+xn3 onb on  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as weak as the first stage: a faster onb pulled n1 down before g and put 2.17 V on xnc
+xp3 onb on  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; l 0.25 for sleep leakage
 .ends
 
 * bootstrapped switches
@@ -120,19 +135,24 @@ xp2 y  yb vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58   as=0.58   pd=4
 * that two small pfets hold at the higher of vdd and the boot node top: top sits
 * below vdd while on with a near 0 V, because the gate node takes a share of the
 * boot charge, and above it otherwise. So no junction is forward biased for a
-* between 0 V and vdd, except for a few tenths of a volt for a nanosecond at an
-* edge. No two terminals of a device are ever more than vdd apart. Terminal a
+* between 0 V and vdd, except for a few tenths of a volt for a fraction of a
+* nanosecond at an edge. Terminal a
 * must be the driven side: the boot cap's bottom plate takes its charge from a
 * at each turn-on.
 * Devices on g, top and h are 0.5 um long so that the boot charge leaks by
 * 0.2 mV/us at ff_hot (the unit selects hold it through a whole slot) and the
 * cells add little to the sleep current.
 
-* CH1 pin and test switch, a on the pin or the ladder tap
+* CH1 pin and test switch, a on the pin or the ladder tap, driven by drvb
+* Turn-on: xnk empties h into bot while the strong xnb still holds bot at 0, and
+* while g then takes its share of the boot charge, the strong xpc feeds top from
+* vdd, so neither plate leaves its rail by more than a few tens of mV before xna
+* lifts bot onto a (top at most 2.01 V, bot at least -0.02 V at ff_hot, where the
+* weak xpc and xnb let top reach 2.37 V and bot -0.31 V).
 .subckt reapia_capnet_bsin a b on onb vdd vss
 xm   a   g    b    vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; 160 Ohm at 0.9 V, ss_cold, small against the 1 kOhm source
 xcb  top bot  sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3                                            ; 150 fF, 0.8 vdd left after sharing with the gate node
-xpc  top g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges top to vdd while off, has 490 ns
+xpc  top g    vdd  nw  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; holds top at vdd while g takes its share at turn-on; leaks only over a 0.5 us on time
 xpg  g   h    top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; top to gate, sets most of the 5.7 ns turn-on at ss_cold
 xph  h   g    top  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds xpg off while g is low, weaker than xnk
 xna  bot g    a    vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; lifts the boot cap onto a
@@ -140,7 +160,7 @@ xnk  h   on   bot  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29  
 xnh  h   g    bot  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; keeps xpg on when a is near vdd
 xnc  g   vdd  n1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; cascode, the gate rises to vdd above a
 xnd  n1  onb  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; turn-off, beats xpg
-xnb  bot onb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak, so the gate falls before the cap leaves a
+xnb  bot onb  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; holds bot at 0 against h's charge at turn-on, and pulls it down with g at turn-off
 xpw1 nw  g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, weaker than xpw2
 xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to top while top is above vdd, holds it as g falls
 .ends
@@ -374,10 +394,10 @@ xu5  s5n  enan u5  vdd vss reapia_capnet_nor2
 xu5b u5   u5n  vdd vss reapia_capnet_inv
 
 * switch drivers
-xy1  kpa  pina pinan vdd vss reapia_capnet_drv
-xy2  kpb  pinb pinbn vdd vss reapia_capnet_drv
-xy3  kta  tsta tstan vdd vss reapia_capnet_drv
-xy4  ktb  tstb tstbn vdd vss reapia_capnet_drv
+xy1  kpa  pina pinan vdd vss reapia_capnet_drvb
+xy2  kpb  pinb pinbn vdd vss reapia_capnet_drvb
+xy3  kta  tsta tstan vdd vss reapia_capnet_drvb
+xy4  ktb  tstb tstbn vdd vss reapia_capnet_drvb
 xy5  kfa  fba  fban  vdd vss reapia_capnet_drv
 xy6  kfb  fbb  fbbn  vdd vss reapia_capnet_drv
 
