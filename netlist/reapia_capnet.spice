@@ -189,14 +189,14 @@ xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29  
 * and -40 C (design failures). At ss_cold and 1.62 V the two standard devices
 * sit near threshold at mid-swing, and with the well at vdd the pfet's body
 * effect leaves a plain gate of these sizes near 50 kOhm there; with the well on
-* the output (xwa) it is 12.8 kOhm at worst (0.85 V), 1.09 ns with Cfb and the
+* the output (xwa) it is 12.0 kOhm at worst (0.85 V), 1.02 ns with Cfb and the
 * plate's 85 fF (the ron bench). While off, xwv holds the well at vdd, above both
 * terminals, so no junction is forward biased whatever the other output does.
 .subckt reapia_capnet_tgfb a b on onb vdd vss
 xn  a  on  b   vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; lower half of the swing; wider adds plate capacitance as fast as it cuts resistance
 xp  a  onb b   nw  sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58 ; upper half and mid-swing, body at the output while on; least length, off leakage at ff_hot is under 1 pA
 xwa nw onb a   nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to the output while on, carries only the well's charge
-xwv nw on  vdd nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, least leakage into the output
+xwv nw on  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, least leakage into the output; in a well of its own at vdd, as its source at vdd in nw forward-biased that well by 0.75 V while on
 .ends
 
 * vg reset switch
