@@ -161,7 +161,7 @@ xnh  h   g    bot  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218
 xnc  g   vdd  n1   vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; cascode, the gate rises to vdd above a
 xnd  n1  onb  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; turn-off, beats xpg
 xnb  bot onb  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; holds bot at 0 against h's charge at turn-on, and pulls it down with g at turn-off
-xpw1 nw  g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, weaker than xpw2
+xpw1 nw  g    vdd  nw  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, weaker than xpw2; at 1 um it left nw 2.05 V above g for 1.7 ns after turn-off
 xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to top while top is above vdd, holds it as g falls
 .ends
 
@@ -196,7 +196,7 @@ xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29  
 xn  a  on  b   vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; lower half of the swing; wider adds plate capacitance as fast as it cuts resistance
 xp  a  onb b   nw  sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58 ; upper half and mid-swing, body at the output while on; least length, off leakage at ff_hot is under 1 pA
 xwa nw onb a   nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to the output while on, carries only the well's charge
-xwv nw on  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; well to vdd while off, least leakage into the output; in a well of its own at vdd, as its source at vdd in nw forward-biased that well by 0.75 V while on
+xwv nw on  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; well to vdd while off, in a well of its own at vdd (its source at vdd in nw forward-biased that well by 0.75 V while on); 2 um returns nw within 0.4 ns when the off gate's plate jumps 0.65 V and lifts nw, 0.42 um left on to 2.12 V against an off gate for 1.5 ns
 .ends
 
 * vg reset switch

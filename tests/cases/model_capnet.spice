@@ -18,7 +18,7 @@ xp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xn  a  on  b   vss sky130_fd_pr__nfet_01v8 w=16 l=0.15
 xp  a  onb b   nw  sky130_fd_pr__pfet_01v8 w=24 l=0.15
 xwa nw onb a   nw  sky130_fd_pr__pfet_01v8 w=1 l=0.5
-xwv nw on  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+xwv nw on  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 .ends
 .subckt reapia_capnet_array x vg s1 s1n s2 s2n vdd vss
 xu0  vg x  reapia_capnet_cu
