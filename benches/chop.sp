@@ -29,8 +29,8 @@ rtst  tsts test 1k
 rlsel lsls lsel 1k
 
 * sense input, zero then 15 mV at 0.9 V common mode
-vinp  inps 0 pwl(0 0.9 23.5u 0.9 23.51u 0.9075)
-vinn  inns 0 pwl(0 0.9 23.5u 0.9 23.51u 0.8925)
+vinp  inps 0 pwl(0 0.9 25.5u 0.9 25.51u 0.9075)
+vinn  inns 0 pwl(0 0.9 25.5u 0.9 25.51u 0.8925)
 rinp  inps inp 1k
 rinn  inns inn 1k
 
@@ -40,20 +40,23 @@ cln   outn 0 2p
 
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* offset window at zero input, three whole periods from 20 us: the reset ends
-* 9.5 us at tt, and the OTA's own offset then decays with the loop's 1.75 us
-* time constant (a mismatch sample of the 14 pF circuit at 1.4 us and 1e-4: -149,
-* -79, -42, -21, -10 uV in the first five periods). A sample with 40 mV of ripple
-* would start near a quarter of it over the gain, 310 uV, so the window starts
-* 10.5 us (6 time constants) after the reset, where that is below 1 uV. The input
-* step 0.5 us after the window, as the window's edge is read between two time
-* points; ripple window at 15 mV from 10 us (5.7 time constants) after the step
-* (on the first circuit, 5.7 time constants after the step read the ripple within
-* 0.3 mV of its value 8.6 time constants after). The marker is a B source: a pwl
+* offset window at zero input, three whole periods from 22 us: the reset ends
+* 9.5 us at tt, and the OTA's own offset then decays with the loop's time
+* constant, 2.05 us with the 22.4 pF bank (a mismatch sample of the 14 pF circuit
+* at 1.4 us and 1e-4: -149, -79, -42, -21, -10 uV in the first five periods). A
+* sample with 40 mV of ripple would start near a quarter of it over the gain,
+* 310 uV, so the window starts 12.5 us (6 time constants) after the reset, where
+* that is below 1 uV. The input step 0.5 us after the window, as the window's
+* edge is read between two time points; ripple window at 15 mV from 12 us (5.9
+* time constants) after the step. With 1 mV in series with one input gate and
+* no mismatch at tt (schematic core), the 22.4 pF circuit read 4.68 uV and
+* 16.48 mV in the windows that served the 18.2 pF bank (20 us, and 10 us after
+* the step), and 4.32 uV and 15.46 mV in these; the 18.2 pF circuit read 4.35 uV
+* in its own. The marker is a B source: a pwl
 * marker puts solver breakpoints at the window's edges, and at the default
 * tolerance such a breakpoint alone moved one sample's offset from 63.2 to
 * 57.8 uV (design failures, chop offset off by 46 uV).
-bwin  win 0 v = ((time >= 20u) && (time < 23u)) || ((time >= 33.5u) && (time < 35.5u)) ? 1 : 0
+bwin  win 0 v = ((time >= 22u) && (time < 25u)) || ((time >= 37.5u) && (time < 39.5u)) ? 1 : 0
 
 * The offset is judged at the offset level, so ten times the default tolerance:
 * at reltol 1e-3 one mismatch sample's period averages climbed from 36 to 63 uV
@@ -70,7 +73,7 @@ bwin  win 0 v = ((time >= 20u) && (time < 23u)) || ((time >= 33.5u) && (time < 3
 set wr_singlescale
 set wr_vecnames
 save outp outn inps inns ens win
-tran 2n 36u 0 20n
+tran 2n 40u 0 20n
 let vod = v(outp) - v(outn)
 let vid = v(inps) - v(inns)
 let en  = v(ens)

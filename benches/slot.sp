@@ -41,12 +41,13 @@ cln   outn 0 2p
 
 xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
-* averaging windows: 60 us after enable, then 11.5 us after the input step
-* (four whole periods each; the step settles to 0.1% in about 9 us at tt); the
+* averaging windows: 60 us after enable, then 13.5 us after the input step
+* (four whole periods each; the step settled to 0.1% in about 9 us at tt with the
+* 18.2 pF bank, and the 22.4 pF bank slows the settling by a fifth); the
 * step comes 0.5 us after the first window, as its edge is read between time
 * points
 * The marker is a B source, so its edges put no breakpoints into the solver.
-bwin  win 0 v = ((time >= 64u) && (time < 68u)) || ((time >= 80u) && (time < 84u)) ? 1 : 0
+bwin  win 0 v = ((time >= 64u) && (time < 68u)) || ((time >= 82u) && (time < 86u)) ? 1 : 0
 
 * The default tolerance: the slot's gain error is judged at 0.3 dB. Its wake-up
 * time is not read here but by the wake bench at 1e-4: at 1e-3 the slot at ss,
@@ -59,7 +60,7 @@ bwin  win 0 v = ((time >= 64u) && (time < 68u)) || ((time >= 80u) && (time < 84u
 set wr_singlescale
 set wr_vecnames
 save outp outn inps inns ens win vdd#branch
-tran 2n 84.5u 0 20n
+tran 2n 86.5u 0 20n
 let vod   = v(outp) - v(outn)
 let vid   = v(inps) - v(inns)
 let ivdd  = -i(vdd)

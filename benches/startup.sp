@@ -52,9 +52,10 @@ xdut  vramp 0 inp inn ref clk enr test lsel g0 g1 g2 outp outn reapia
 * after the bias-good release (at tt the output left zero at 21 us and was
 * within 0.1% of its final average from 31 us with the sixteen-cycle reset and
 * 14 pF of compensation; the eight-cycle reset moves both 8 us earlier, and the
-* 18.2 pF bank slows the settling by a quarter, so the window starts 11 us after)
+* 18.2 pF bank slows the settling by a quarter, so the window started 11 us after;
+* the 22.4 pF bank slows it by another fifth, so it starts 13 us after)
 * The marker is a B source, so its edges put no breakpoints into the solver.
-bwin  win 0 v = (time >= 34u) && (time < 38u) ? 1 : 0
+bwin  win 0 v = (time >= 36u) && (time < 40u) ? 1 : 0
 
 * KLU is the sparse solver: the same figures, a third of the default solver's
 * factor time
@@ -64,7 +65,7 @@ bwin  win 0 v = (time >= 34u) && (time < 38u) ? 1 : 0
 set wr_singlescale
 set wr_vecnames
 save ens vramp vmie#branch vmir#branch outp outn inps inns win
-tran 2n 38.5u 0 20n
+tran 2n 40.5u 0 20n
 let en         = v(ens)
 let ibias_en   = i(vmie)
 let ibias_ramp = i(vmir)

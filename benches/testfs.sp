@@ -42,9 +42,9 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
 * averaging window, four whole periods, as the gain bench's at code 5: the reset
 * ends about 9.5 us after enable at the slow corners and gain 32 settles to 0.1%
-* in about 12 us. The marker is a B source, so its edges put no breakpoints into
-* the solver.
-bwin  win 0 v = (time >= 21.5u) && (time < 25.5u) ? 1 : 0
+* in about 14.5 us with the 22.4 pF bank (12 us with 18.2 pF). The marker is a B
+* source, so its edges put no breakpoints into the solver.
+bwin  win 0 v = (time >= 24u) && (time < 28u) ? 1 : 0
 
 * ten times the default tolerance: at 1e-3 the figure read 0.08 to 0.1 dB above
 * its value at 1e-4 at ss_cold
@@ -55,7 +55,7 @@ bwin  win 0 v = (time >= 21.5u) && (time < 25.5u) ? 1 : 0
 set wr_singlescale
 set wr_vecnames
 save outp outn refs vdd test lsel g0 g1 g2 xdut.vtp xdut.vtn win
-tran 2n 26u 0 20n
+tran 2n 28.5u 0 20n
 let vod    = v(outp) - v(outn)
 let vtest  = v(refs) / 64
 let vstep  = v(xdut.vtp) - v(xdut.vtn)

@@ -195,7 +195,7 @@ xc top bot sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 ; 25 fF at tt, small Ctot fo
 
 * compensation cap, 1.4 pF
 .subckt reapia_capnet_cc top bot
-xc top bot sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 ; thirteen per output make 18.2 pF
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 ; sixteen per output make 22.4 pF
 .ends
 
 * one side: unit 0 fixed, units 1 to 5 selectable, 32 Cu in all
@@ -244,11 +244,16 @@ xu5o  vg p5  reapia_capnet_cu
 xu5p  vg p5  reapia_capnet_cu
 .ends
 
-* compensation bank, 18.2 pF: with the 2 pF load about 21 pF a side. The chop
-* ripple is the OTA offset's triangle, gm1 Vos (T/2) / C_L; at 14 pF the 30-sample
-* run of commit 63a008c read 50.9 mV at mean + 3 sigma against 50 (design failures,
-* ripple over its row), so C_L grows by a quarter, and the loop's time constant at
-* gain 32 with it, 1.4 to 1.75 us at tt
+* compensation bank, 22.4 pF: with the 2 pF load about 24.6 pF a side. The chop
+* ripple is the OTA offset's triangle, gm1 Vos (T/2) / C_L: at tt with 18.2 pF
+* (gm1 612 uS) 15.1 mV per mV of OTA offset, plus 3.1 mV at 15 mV in without
+* mismatch. At 14 pF a 30-sample run read 50.9 mV at mean + 3 sigma against 50
+* (design failures, ripple over its row); at 18.2 pF the sign-off's draw read
+* 35.7 mV and a draw of an earlier circuit 45.2 mV, so the bank grows from 13 to
+* 16 units for a design target of 40 mV on any draw (ripple by 0.83), and the
+* loop's time constant at gain 32 with it, 1.7 to 2.05 us at tt and 2.4 to
+* 2.9 us at ss_cold, where the wake-up reads 29 us against the 30 us stretch
+* (26 us with 13 units; the model puts 17 units at 30 us)
 .subckt reapia_capnet_cbank out vss
 xc0 out vss reapia_capnet_cc
 xc1 out vss reapia_capnet_cc
@@ -263,6 +268,9 @@ xc9 out vss reapia_capnet_cc
 xc10 out vss reapia_capnet_cc
 xc11 out vss reapia_capnet_cc
 xc12 out vss reapia_capnet_cc
+xc13 out vss reapia_capnet_cc
+xc14 out vss reapia_capnet_cc
+xc15 out vss reapia_capnet_cc
 .ends
 
 .subckt reapia_capnet vdd vss inp inn vtp vtn vcm clk en test lsel g0 g1 g2 vgp vgn outp outn phi1 phi2 bgood

@@ -41,7 +41,7 @@ def test_project_capnet_has_the_binary_array():
     network = nl.capacitor_network(nl.read(ROOT / "netlist" / "reapia_capnet.spice"))
     assert len(network.fixed) == 1 and len(network.feedback) == 1
     assert {k: len(v) for k, v in network.selects.items()} == {1: 1, 2: 2, 3: 4, 4: 8, 5: 16}
-    assert len(network.bank) == 13
+    assert len(network.bank) == 16
     assert [len(network.input_units(c)) for c in range(8)] == [1, 2, 4, 8, 16, 32, 32, 32]
 
 
