@@ -48,15 +48,18 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 
 * averaging windows, one a polarity, four whole periods each. The reset ends
 * 9.0 us after enable at tt (eight cycles after bias-good), about 0.5 us later
-* at the slow corners. Gains 1 to 8 settle with a time constant under 0.6 us
-* (gain 32's 2.05 us at tt scaled by the feedback factor):
-* their windows start 4.5 us after the reset and 6 us after the step. Gains 16 and
-* 32 (2.05 us at tt with the 22.4 pF bank, 0.1% in about 14.5 us; 1.7 us and
-* 11.5 and 12.5 us with 18.2 pF): 14 us and 15 us. The marker is a B source, so
-* the windows' edges put no breakpoints into the solver; the first window ends
-* 0.5 us before the step, as its edge is read between time points.
-.param tstep = {code < 4 ? 19u : 28u}
-.param tsettle = {code < 4 ? 6u : 15u}
+* at the slow corners. The input pair's gate capacitance on vg keeps the
+* feedback factor of gains 1 to 8 well below 1/(G + 1), so gain 8 settles
+* slowest of them: at ss_cold its period averages still rose by 1.4% a
+* microsecond 6 us after the step (a time constant near 1.25 us, design
+* failures). Their windows start 8.5 us after the reset and 10 us after the
+* step, 7 and 8 time constants. Gains 16 and 32 (2.05 us at tt with the 22.4 pF
+* bank, 0.1% in about 14.5 us; 1.7 us and 11.5 and 12.5 us with 18.2 pF): 14 us
+* and 15 us. The marker is a B source, so the windows' edges put no breakpoints
+* into the solver; the first window ends 0.5 us before the step, as its edge is
+* read between time points.
+.param tstep = {code < 4 ? 23.5u : 28u}
+.param tsettle = {code < 4 ? 10u : 15u}
 .param tend = {tstep + tsettle + 4.5u}
 bwin  win 0 v = ((time >= {tstep - 4.5u}) && (time < {tstep - 0.5u})) || ((time >= {tstep + tsettle}) && (time < {tstep + tsettle + 4u})) ? 1 : 0
 

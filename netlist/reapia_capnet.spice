@@ -187,16 +187,20 @@ xpw2 nw  vdd  top  nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29  
 * The outputs swing 0.55 to 1.25 V. A bootstrap would have to start with its
 * input above vdd - Vt: a bootstrapped CH2 failed to turn on at 1.2 V out at ss
 * and -40 C (design failures). At ss_cold and 1.62 V the two standard devices
-* sit near threshold at mid-swing, and with the well at vdd the pfet's body
-* effect leaves a plain gate of these sizes near 50 kOhm there; with the well on
-* the output (xwa) it is 12.0 kOhm at worst (0.85 V), 1.02 ns with Cfb and the
-* plate's 85 fF (the ron bench). While off, xwv holds the well at vdd, above both
+* sit near threshold at mid-swing; with the well on the output (xwa) the pfet
+* has no body effect. The size is a balance of two gain errors at ss_cold (the
+* slot bench, gain 32): each chop edge recharges the plate's own capacitance
+* from the outputs, a switched-capacitor load on the OTA output that lowers the
+* gain, while a slow plate still moving when CH3 changes its pair raises it.
+* Slot at ss_cold: 16/24 um -0.230 dB (plate 60 fF beside Cfb), 8/12 -0.159,
+* 4/6 -0.084 (63.8 kOhm and 2.76 ns worst, at 0.85 V), 2/3 +0.152 dB (121 kOhm,
+* 4.46 ns, near CH3's 5 ns lag). While off, xwv holds the well at vdd, above both
 * terminals, so no junction is forward biased whatever the other output does.
 .subckt reapia_capnet_tgfb a b on onb vdd vss
-xn  a  on  b   vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58 ; lower half of the swing; wider adds plate capacitance as fast as it cuts resistance
-xp  a  onb b   nw  sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58 ; upper half and mid-swing, body at the output while on; least length, off leakage at ff_hot is under 1 pA
+xn  a  on  b   vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; lower half of the swing; 4 um against 16 um recharges a quarter of the plate capacitance each edge
+xp  a  onb b   nw  sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 ; upper half and mid-swing, body at the output while on; least length, off leakage at ff_hot is under 1 pA
 xwa nw onb a   nw  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; well to the output while on, carries only the well's charge
-xwv nw on  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; well to vdd while off, in a well of its own at vdd (its source at vdd in nw forward-biased that well by 0.75 V while on); 2 um returns nw within 0.4 ns when the off gate's plate jumps 0.65 V and lifts nw, 0.42 um left on to 2.12 V against an off gate for 1.5 ns
+xwv nw on  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; well to vdd while off, in a well of its own at vdd (its source at vdd in nw forward-biased that well by 0.75 V while on); 2 um returns nw within 0.4 ns when the off gate's plate jumps and lifts nw
 .ends
 
 * vg reset switch

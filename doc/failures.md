@@ -138,6 +138,37 @@ bootstrapped switch has no dc state (its boot cap floats), so these small-signal
 benches now hold each switch that is on with a stand-in: its main device with its gate
 0.8 vdd above its input, as the cell holds it.
 
+**Boot cells beyond 2.2 V at their edges (design review D2).** At ff_hot and 1.98 V
+the CH1 cells' xpg drain-source, xph gate-source and xpc gate-drain peaked at
+2.455 V, xnk at 2.29 V, and the pfet wells were forward by 0.60 V (make stress on the
+cells as they were, all four ff_hot cases). Cause, from the cell deck alone at
+ff_hot: at turn-on, not turn-off, xnk emptied h into the boot cap while its bottom
+plate floated (the weak xnb was already off), lifting both plates by 0.43 V with g
+still at 0. Fix: CH1's driver drvb lets on lead onb by one stage, xnb 2/0.5 holds the
+bottom plate while xnk acts, and xpc 4/0.5 holds the top at vdd while g takes its
+share; top to g 2.09 V for under 1 ns in the cell deck, and CH1 turns on in 4.6 ns
+at ss_cold instead of 5.7.
+
+**First drvb too fast on onb.** A third stage as strong as the second pulled n1 down
+before g and put 2.17 V on xnc (cell deck, ff_hot). Fix: that stage at the first
+stage's size.
+
+**CH2's well switch in the switched well.** With xwv's source at vdd inside the well
+that follows the output, that junction held the well 0.75 V forward-biased below vdd
+for the whole on phase (make stress, ff_hot, code 0, 0.3 V). Fix: xwv in a well of
+its own at vdd.
+
+**A wide standard-Vt CH2 lost gain.** CH2 rebuilt on standard devices at 16/24 um
+(12 kOhm, 1.02 ns at ss_cold) read -0.230 dB in the slot at ss_cold, against
++0.097 dB with the low-Vt gate, and the gain bench -0.166 dB at code 5 there.
+Cause: each chop edge recharges the plate's own capacitance (60 fF beside Cfb) from
+the outputs, a switched-capacitor load on the OTA output. Smaller gates at ss_cold
+(slot, extracted core, 22.4 pF bank): 8/12 um -0.159 dB, 4/6 um -0.084 dB (2.76 ns),
+2/3 um +0.152 dB (4.46 ns, the plate still moving when CH3 changes its pair). Fix:
+4/6 um; the project's own time-constant row, first written at a quarter of CH3's lag
+(1.25 ns) for the wide gate, is at 3 ns, 60% of the lag, with the on resistance
+(70 kOhm) that gives it.
+
 ## Whole amplifier
 
 **Gain 32 average -0.30 dB in the first joined slot.** Loop gain, Cu and OTA current
@@ -316,6 +347,28 @@ about 21 pF), which scales the triangle by about 0.8 and the loop's time constan
 gain 32 from 1.4 to 1.75 us; the chop, gain and startup decks' settling windows grow
 with it. Result in the table of the README (CI run of b6a3b41).
 
+**Ripple margin rode on the draw (design review D4).** With 18.2 pF a side the
+sign-off's draw read 35.7 mV at mean + 3 sigma and a second draw of an earlier
+circuit 45.2 mV. Cause, from sensitivity runs at tt (chop bench, schematic, no
+mismatch): the triangle is 15.1 mV per mV of OTA offset (gm1 T/2 / C_L with the
+model's 612 uS and 20.4 pF gives 15.0), the deterministic part only 3.1 mV at
+15 mV in, so the row follows sigma(Vos), 0.76 to 0.9 mV, which predicts 33 to
+40 mV. Fix: 16 bank units (22.4 pF a side), within the wake-up stretch (29 us at
+ss_cold against 30; 17 units would reach 30 in the model).
+
+**Chop windows too early after the bank grew.** With 1 mV on one input gate the old
+windows read 16.48 mV and 4.68 uV against 15.46 mV and 4.32 uV in later ones. Fix:
+the chop, gain (gains 16 and 32), slot, startup and testfs windows later by the
+time constant's ratio, the chop deck to 40 us.
+
+**Gain 8 read before it settled at ss_cold.** With the 22.4 pF bank the gain bench
+read -0.343 dB at ss_cold, code 3, its period averages still rising by 1.4% a
+microsecond through the window 6 us after the step; the CI of dba2844 shows the same
+rise (7.84 to 8.01 over that window). Cause: the input pair's gate capacitance on vg
+keeps the feedback factor of gains 1 to 8 far below 1/(G + 1), so gain 8 settles
+with about 1.25 us there, not the 0.5 us assumed. Fix: windows 8.5 us after the
+reset and 10 us after the step for codes 0 to 3; -0.081 dB at ss_cold, code 3.
+
 ## Sequencer
 
 **Sequencer output passed codes 7, 6 and 4 at the end of the last code.** The
@@ -406,3 +459,22 @@ against 183 s, a gain run 73 s against 59 s). At two runs at once the whole CI
 would take about 100 minutes of the 120-minute limit, so signoff now runs up to
 four at once (51 minutes). Tried, besides the chop deck at 3e-4 above: the wake deck
 at 3e-4 (27 against 26 us at 3e-5, a fifth of its time saved, not taken).
+
+## Device-voltage measurement
+
+**Gate-to-body peak moved with the step limit.** Masking |g - b| at the samples
+where the channel was off moved one device's peak by 117 mV when the step was
+halved, because the peak falls at the instant of turn-off. Fix: reapia.stress also
+reads |g - b| at the interpolated turn-off instant; from 5 to 2.5 ns no peak of the
+280 devices then moved by more than 1.3 mV (ff_hot, code 0, 1.1 V).
+
+**Solver noise counted as stress.** At ff_hot the supply is the 1.98 V limit itself,
+so nodes at 1.9800005 V counted: 210 devices and a 1299 ns "excursion". Fix: a
+reading within 21 uV of a limit (reltol 1e-5 of the swing) is not counted as beyond
+it, and held_1ns_v reports the highest level a pair keeps for over 1 ns, which shows
+how far beyond the limit each really is.
+
+**An invalid deck line passes quietly.** ngspice warns about an invalid line, skips
+it and exits 0; make stress checks that each case's parameters were set in its deck,
+but does not read ngspice's warnings (open).
+
