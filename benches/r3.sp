@@ -44,6 +44,11 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 vwin  win 0 pwl(0 0 33.999u 0 34u 1 41.999u 1 42u 0 69.999u 0 70u 1 77.999u 1 78u 0
 +              105.999u 0 106u 1 113.999u 1 114u 0)
 
+* Default tolerance with trapezoidal integration: after each chop edge the switch
+* drives and pins ring between successive time points, and a floating boot-cell
+* node can hold a false charge for a half period (design review D3). The figure
+* here is an average judged well above that; no device voltage or charge is read
+* from this deck (make stress reads them at reltol 1e-5 with a 5 ns step limit).
 .control
 set wr_singlescale
 set wr_vecnames

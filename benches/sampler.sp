@@ -64,6 +64,11 @@ csn   smpn 0 2p
 * averaging windows, one a polarity
 vwin  win 0 pwl(0 0 29.999u 0 30u 1 33.999u 1 34u 0 45.999u 0 46u 1 49.999u 1 50u 0)
 
+* Default tolerance with trapezoidal integration: after each chop edge the switch
+* drives and pins ring between successive time points, and a floating boot-cell
+* node can hold a false charge for a half period (design review D3). The figure
+* here is an average judged well above that; no device voltage or charge is read
+* from this deck (make stress reads them at reltol 1e-5 with a 5 ns step limit).
 .control
 set wr_singlescale
 set wr_vecnames

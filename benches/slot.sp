@@ -49,6 +49,11 @@ xdut  vdd 0 inp inn ref clk en test lsel g0 g1 g2 outp outn reapia
 * The marker is a B source, so its edges put no breakpoints into the solver.
 bwin  win 0 v = ((time >= 64u) && (time < 68u)) || ((time >= 82u) && (time < 86u)) ? 1 : 0
 
+* Default tolerance with trapezoidal integration: after each chop edge the switch
+* drives and pins ring between successive time points, and a floating boot-cell
+* node can hold a false charge for a half period (design review D3). The figure
+* here is an average judged well above that; no device voltage or charge is read
+* from this deck (make stress reads them at reltol 1e-5 with a 5 ns step limit).
 * The default tolerance: the slot's gain error is judged at 0.3 dB. Its wake-up
 * time is not read here but by the wake bench at 1e-4: at 1e-3 the slot at ss,
 * 1.62 V, -40 C with res and cap low read period averages wandering by 0.5%,

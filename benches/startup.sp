@@ -57,6 +57,11 @@ xdut  vramp 0 inp inn ref clk enr test lsel g0 g1 g2 outp outn reapia
 * The marker is a B source, so its edges put no breakpoints into the solver.
 bwin  win 0 v = (time >= 36u) && (time < 40u) ? 1 : 0
 
+* Default tolerance with trapezoidal integration: after each chop edge the switch
+* drives and pins ring between successive time points, and a floating boot-cell
+* node can hold a false charge for a half period (design review D3). The figure
+* here is an average judged well above that; no device voltage or charge is read
+* from this deck (make stress reads them at reltol 1e-5 with a 5 ns step limit).
 * KLU is the sparse solver: the same figures, a third of the default solver's
 * factor time
 .options klu

@@ -155,6 +155,11 @@ xls3   ls3   ls2   0 sky130_fd_pr__res_high_po_2p85 l={unit_length}
 xls2   ls2   ls1   0 sky130_fd_pr__res_high_po_2p85 l={unit_length}
 xls1   ls1   0     0 sky130_fd_pr__res_high_po_2p85 l={unit_length}
 
+* Default tolerance with trapezoidal integration: after each chop edge the switch
+* drives and pins ring between successive time points, and a floating boot-cell
+* node can hold a false charge for a half period (design review D3). The figure
+* here is an average judged well above that; no device voltage or charge is read
+* from this deck (make stress reads them at reltol 1e-5 with a 5 ns step limit).
 * The strobe of code 1 falls at 140.5 us at every corner (release on the
 * sequencer's second clock edge after test, at 12.5 us, then 2 x 64 cycles).
 * KLU is the sparse solver.

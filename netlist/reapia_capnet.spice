@@ -283,8 +283,9 @@ xu5p  vg p5  reapia_capnet_cu
 * 16 units for a design target of 40 mV on any draw (ripple by 0.83), and the
 * loop's time constant at gain 32 with it, 1.7 to 2.05 us at tt and 2.4 to
 * 2.9 us at ss_cold, where the wake-up reads 29 us against the 30 us stretch
-* (26 us with 13 units; the model puts 17 units at 30 us). With 16 units the
-* sign-off's draw read 23.9 mV (mean 9.7, sigma 4.7) and 12.5 mV per mV of OTA
+* (26 us with 13 units; the model puts 17 units at 30 us). With 16 units and
+* the 4/6 um CH2 the sign-off's draw read 19.3 mV (mean 9.0, sigma 3.4) and a draw
+* at seed 7 29.3 mV (the CI of 9a72127 and its seed-7 run), 12.5 mV per mV of OTA
 * offset
 .subckt reapia_capnet_cbank out vss
 xc0 out vss reapia_capnet_cc

@@ -140,7 +140,7 @@ xe3    nb    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 a
 xe4    vcn   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
 xe7    ns    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
 xe8    vbc   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42                  ; minimum, gate clamp only
-xe5    outp  enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; pulls 21 pF down in a few us
-xe6    outn  enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; pulls 21 pF down in a few us
+xe5    outp  enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; pulls 25 pF (bank and load) down in a few us
+xe6    outn  enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58                  ; pulls 25 pF (bank and load) down in a few us
 
 .ends

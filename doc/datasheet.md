@@ -4,7 +4,7 @@ Chopper-stabilised capacitively coupled instrumentation amplifier, gains 1 to 32
 
 Every figure below names the run that made it and whether it comes from the model,
 the schematic or the extracted layout. "CI run" is the clean-clone `.ci/run` of
-commit dba2844 (51 minutes, SIGNOFF PASS), whose `signoff run signoff/reapia.toml` simulates the whole amplifier
+commit 9a72127 (92 minutes; every row met but the offset, section 6), whose `signoff run signoff/reapia.toml` simulates the whole amplifier
 with the drawn core extracted (capacitance only) and the other blocks as schematics.
 A "worst" figure is the worst over the four sign-off corners: tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C), both with res_high_po and MIM
@@ -15,7 +15,7 @@ high, and ff_hot (ff, 1.98 V, 85 C) with both low.
 REAPIA amplifies the monitor-photodiode and laser-bias sense voltages of an optical
 transceiver by 1 to 32 into the 2 pF sampling load of an incremental ADC that averages
 over whole chop periods. It sleeps between measurement slots and wakes to within 0.1%
-of its final output in at most 26 us.
+of its final output in at most 29 us.
 
 The input nodes of the OTA are not biased by a pseudo-resistor or a servo. They are
 reset to the common mode while enable rises, with the input and feedback choppers
@@ -97,12 +97,25 @@ limit is +/-0.3 dB.
 
 | Code (gain) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 0 (1) | -0.019 dB | -0.007 dB | -0.030 dB | -0.019 dB |
-| 1 (2) | -0.009 dB | -0.040 dB | -0.024 dB | -0.020 dB |
-| 2 (4) | -0.005 dB | -0.020 dB | -0.015 dB | -0.019 dB |
-| 3 (8) | -0.004 dB | -0.060 dB | -0.023 dB | -0.018 dB |
-| 4 (16) | +0.016 dB | +0.049 dB | +0.024 dB | -0.015 dB |
-| 5 (32) | +0.028 dB | +0.036 dB | +0.002 dB | -0.012 dB |
+| 0 (1) | -0.028 dB | +0.003 dB | +0.005 dB | -0.038 dB |
+| 1 (2) | -0.008 dB | +0.010 dB | -0.004 dB | -0.033 dB |
+| 2 (4) | -0.014 dB | +0.005 dB | -0.006 dB | -0.028 dB |
+| 3 (8) | -0.008 dB | +0.016 dB | -0.005 dB | -0.026 dB |
+| 4 (16) | +0.005 dB | +0.039 dB | +0.017 dB | -0.026 dB |
+| 5 (32) | +0.009 dB | +0.033 dB | +0.017 dB | -0.028 dB |
+
+Under mismatch (`make gain-mismatch`, 30 samples at each of ss_cold and ss_hot,
+extracted core, commit 9a72127), the gain error and the output common mode read:
+
+| Corner, code | Gain error, mean | sigma | mean - 3 sigma | mean + 3 sigma | Output common mode, mean (sigma) |
+|---|---|---|---|---|---|
+| ss_cold, 0 (gain 1) | -0.016 dB | 0.023 dB | -0.086 dB | +0.054 dB | 911 mV (58 mV) |
+| ss_cold, 5 (gain 32) | -0.020 dB | 0.080 dB | -0.260 dB | +0.221 dB | 910 mV (58 mV) |
+| ss_hot, 0 (gain 1) | -0.006 dB | 0.031 dB | -0.100 dB | +0.087 dB | 927 mV (45 mV) |
+| ss_hot, 5 (gain 32) | +0.023 dB | 0.076 dB | -0.207 dB | +0.252 dB | 927 mV (45 mV) |
+
+The untrimmed gain error at mean +/- 3 sigma stays within +/-0.3 dB; the output
+common mode spreads over 774 to 1023 mV across the samples.
 
 Wake-up runs from the rising edge of en as follows:
 
@@ -111,7 +124,7 @@ Wake-up runs from the rising edge of en as follows:
    the eighth rising clock edge after bias-good (the reset timer, a transistor
    counter on the gated clock).
 3. The vg switches open, and CH1, CH2 and CH3 start together on the next edge; the
-   output settles with the loop's time constant, 1.75 us at gain 32 at tt.
+   output settles with the loop's time constant, 2.05 us at gain 32 at tt.
 
 A change of the gain code, or of test AND lsel, while enabled restarts the reset;
 at test entry in the testmode run at tt the restarted reset lasted 7.0 us. The table gives the bias start (startup bench:
@@ -122,14 +135,14 @@ the final bias current; limit 10 us) and the wake-up (wake bench: enable to with
 
 | Corner | Bias start from en | Bias start from the supply ramp | Wake-up to 0.1% |
 |---|---|---|---|
-| tt | 0.91 us | 4.6 us | 21 us |
-| ss_cold | 1.60 us | 5.7 us | 26 us |
-| ss_hot | 1.18 us | 5.0 us | 24 us |
-| ff_hot | 0.64 us | 3.8 us | 17 us |
+| tt | 0.90 us | 4.7 us | 23 us |
+| ss_cold | 1.60 us | 5.7 us | 29 us |
+| ss_hot | 1.18 us | 5.0 us | 28 us |
+| ff_hot | 0.64 us | 3.8 us | 19 us |
 
 The measurement slot at tt (slot bench, extracted core, CI run) is drawn below:
 sleep, enable at 4 us, bias start, the reset, +15 mV and then, at 68.5 us, -15 mV in
-at gain 32. Its gain error is -0.021 dB at tt and +0.097 dB at worst (ss_cold).
+at gain 32 (the second window starts 13.5 us after the step). Its gain error is +0.036 dB at tt and +0.113 dB at worst (ss_hot).
 
 ![Measurement slot at tt](slot_tt.png)
 
@@ -142,8 +155,13 @@ other corners.
 
 | Parameter | Value | Limit |
 |---|---|---|
-| Input offset, mean +/- 3 sigma | -44.8 to +41.8 uV (mean -1.5, sigma 14.4) | +/-50 uV |
-| Output ripple, peak-to-peak differential, mean + 3 sigma | 35.7 mV (mean 14.3, sigma 7.1, worst sample 29.6) | at most 50 mV |
+| Input offset, mean +/- 3 sigma | -50.95 to +46.55 uV (mean -2.20, sigma 16.25) | +/-50 uV, missed |
+| Output ripple, peak-to-peak differential, mean + 3 sigma | 19.3 mV (mean 9.0, sigma 3.4, worst sample 16.2) | at most 50 mV |
+
+A second draw of 30 samples (`--seed 7`, same commit) read the offset at -51.30 to
++41.67 uV (sigma 15.50) and the ripple at 29.3 mV. The offset row is open
+(signoff/pending): its sigma is above the 9.0 uV that the model's sensitivity rows
+sum to, and the cause of the rest is not isolated.
 
 The noise figure is an estimate from `.noise` with the choppers held in one phase
 (noise bench, input-referred at 1 MHz, gain 32, extracted core, CI run); the chopped
@@ -166,8 +184,8 @@ corner's process and supply.
 
 | Parameter | Value | Limit |
 |---|---|---|
-| Active supply current, tt, gain 32, chopping | 100.5 uA | at most 120 uA |
-| Sleep current at 85 C, tt / ss / ff_hot | 2.22 / 1.80 / 2.98 nA | at most 200 nA |
+| Active supply current, tt, gain 32, chopping | 100.7 uA | at most 120 uA |
+| Sleep current at 85 C, tt / ss / ff_hot | 2.26 / 1.83 / 3.09 nA | at most 200 nA |
 | of which the sequencer's header block (seqpwr bench, schematic) | 0.010 nA (tt), 0.013 nA (ss_hot), 0.022 nA (ff_hot) | |
 
 While enabled, the sequencer adds its own current from its rail, outside the supply
@@ -186,9 +204,13 @@ every CI run (rows function_cm_low and function_cm_high), with the results below
 
 | Input common mode | Gain 1 | Gain 32 |
 |---|---|---|
-| 0.3 V | -0.036 dB | -0.020 dB |
-| 0.9 V | -0.019 dB | +0.028 dB |
-| 1.1 V | -0.014 dB | +0.039 dB |
+| 0.3 V | -0.059 dB | -0.034 dB |
+| 0.9 V | -0.028 dB | +0.009 dB |
+| 1.1 V | -0.019 dB | -0.007 dB |
+
+The switch cells' device voltages over that range are in the design review, section 6
+(make stress): no pair ever beyond 2.2 V and no junction forward by 0.4 V for 1 ns;
+at ff_hot and 1.98 V, CH1's xnk holds 2.03 V for tens of ns with a pin at 0 V.
 
 ## 8. ADC interface
 
@@ -221,9 +243,8 @@ That is 31 uV of input offset per mV of OTA offset per 1% of duty. The OTA's off
 is about 3 mV at 3 sigma (the ripple row's triangle implied 2.9 mV in the record of
 b6a3b41), so each 1% of duty error adds about 94 uV at 3 sigma. The chop clock's
 duty must be within 50 +/- 0.1% (1 ns at 1 MHz): there the duty term adds about
-3 uV of sigma to the offset's 14.4 uV (section 6), -45.8 uV at mean - 3 sigma if
-the two are independent (an estimate from these figures, not a run), against the
-50 uV limit.
+3 uV of sigma to the offset's 16.25 uV (section 6), an estimate from these figures,
+not a run.
 
 ## 10. Test procedure
 
@@ -258,15 +279,15 @@ body and head matching (row ladder_step_match, limit +/-0.1 dB).
 
 | Corner | Gain error, code 0 | Gain error, code 1 | Strobes | Entry reset | Ladder step at 3 sigma |
 |---|---|---|---|---|---|
-| tt | +0.041 dB | +0.049 dB | 2 | 7.0 us | 0.076 dB |
-| ss_cold | +0.040 dB | +0.051 dB | 2 | 7.0 us | 0.077 dB |
-| ss_hot | +0.021 dB | +0.031 dB | 2 | 7.0 us | 0.076 dB |
-| ff_hot | +0.029 dB | +0.041 dB | 2 | 7.0 us | 0.076 dB |
+| tt | -0.003 dB | +0.013 dB | 2 | 7.0 us | 0.076 dB |
+| ss_cold | -0.008 dB | +0.008 dB | 2 | 7.0 us | 0.077 dB |
+| ss_hot | +0.033 dB | +0.044 dB | 2 | 7.0 us | 0.076 dB |
+| ff_hot | +0.023 dB | +0.035 dB | 2 | 7.0 us | 0.076 dB |
 
 The gain errors above are against the nominal 2^k x ref/64, as the tester
 compares, so they include the tap's own error: the step measured at the tap is
-18.88 mV at tt against 18.75 mV, +0.06 dB. At full scale (testfs bench, ss_cold, test and lsel held high by the
-pins at code 5, 0.60 V differential out, reltol 1e-4) the gain error is +0.013 dB.
+18.89 mV at tt against 18.75 mV, +0.07 dB. At full scale (testfs bench, ss_cold, test and lsel held high by the
+pins at code 5, 0.60 V differential out, reltol 1e-4) the gain error is -0.011 dB.
 
 ## 11. Model
 
@@ -282,10 +303,10 @@ CI run (row model_gain32: model minus transistors, limit +/-0.05 dB).
 
 | Corner | Transistors, gain 32 | Model, gain 32 | Model minus transistors | Model staircase, worst code | Model wake-up | Wake bench |
 |---|---|---|---|---|---|---|
-| tt | -0.003 dB | -0.006 dB | -0.004 dB | +0.022 dB (code 0) | 21 us | 21 us |
-| ss_cold | +0.016 dB | +0.013 dB | -0.003 dB | +0.067 dB (code 0) | 26 us | 26 us |
-| ss_hot | +0.027 dB | +0.019 dB | -0.008 dB | +0.080 dB (code 0) | 24 us | 24 us |
-| ff_hot | -0.002 dB | -0.002 dB | -0.000 dB | +0.014 dB (code 0) | 17 us | 17 us |
+| tt | -0.020 dB | -0.025 dB | -0.005 dB | -0.025 dB | 23 us | 23 us |
+| ss_cold | -0.023 dB | -0.020 dB | +0.003 dB | +0.047 dB | 29 us | 29 us |
+| ss_hot | +0.014 dB | +0.015 dB | +0.001 dB | +0.088 dB | 27 us | 28 us |
+| ff_hot | -0.019 dB | -0.014 dB | +0.004 dB | -0.014 dB | 19 us | 19 us |
 
 The staircase at tt (row model_staircase, limit +/-0.3 dB) is drawn below with the
 transistors' point at gain 32. The gain bench's figures (section 5) are full-scale
@@ -298,27 +319,27 @@ same:
 
 | Figure | Model | Transistors (CI run) |
 |---|---|---|
-| Offset sigma over mismatch | 9.0 uV (mean +2.6) | 14.4 uV (mean -1.5), 30 samples |
-| Ripple at mean + 3 sigma | 30.4 mV | 35.7 mV |
+| Offset sigma over mismatch | 9.0 uV (mean +2.4) | 16.25 uV (mean -2.20), 30 samples |
+| Ripple at mean + 3 sigma | 25.4 mV | 19.3 mV |
 | Noise density at 1 MHz, choppers held | 22.5 nV/rtHz | 22.0 nV/rtHz (.noise) |
 | Chopped noise density at baseband | 22.0 nV/rtHz | not measured |
 
-The model's offset sigma at ss_cold and ss_hot is 27.6 and 46.5 uV, almost all from
+The model's offset sigma at ss_cold and ss_hot is 27.6 and 46.4 uV, almost all from
 the PMOS cascodes, where they have least headroom; no transistor mismatch run covers
 those corners, so this stays an open item (signoff/pending).
 
 Duty-cycled noise: the model draws 10,000 slots, each a sleep, a wake (the vg reset
 samples the input node's kT/C noise) and a 16-period average, and gives the spread
-of the per-slot average referred to the input: 3.68 uV rms at tt (3.67 uV from its
-closed form), 3.31 uV at ss_cold, 3.85 uV at ss_hot, 4.03 uV at ff_hot.
+of the per-slot average referred to the input: 3.65 uV rms at tt (3.62 uV from its
+closed form), 3.24 uV at ss_cold, 3.82 uV at ss_hot, 4.01 uV at ff_hot.
 
 ![Duty-cycled noise](model_slots.png)
 
 ## 12. Layout
 
-The drawn core (OTA, CH3 and CMFB) is 81.5 x 136.0 um, drawn in Magic from
+The drawn core (OTA, CH3 and CMFB) is 81.5 x 137.0 um, drawn in Magic from
 `layout/core.tcl`; it passes the kit's DRC in KLayout and Magic with zero errors and
-matches its schematic in LVS (143 devices, 12 ports) in the CI run.
+matches its schematic in LVS (144 devices, 12 ports) in the CI run.
 
 ![Drawn core](core_layout.png)
 

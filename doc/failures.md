@@ -369,6 +369,15 @@ keeps the feedback factor of gains 1 to 8 far below 1/(G + 1), so gain 8 settles
 with about 1.25 us there, not the 0.5 us assumed. Fix: windows 8.5 us after the
 reset and 10 us after the step for codes 0 to 3; -0.081 dB at ss_cold, code 3.
 
+**Offset over its row after CH2 and the bank changed (open).** The clean-clone CI
+of 9a72127 read -50.95 to +46.55 uV at mean -/+ 3 sigma (sigma 16.25 uV) and a draw
+at seed 7 -51.30 to +41.67 uV (sigma 15.50), against +/-50 uV; the CI of dba2844
+read sigma 14.4 uV, and the 22.4 pF bank with the low-Vt CH2 12.5 uV on one draw.
+make sens at tt on 9a72127 reads the PMOS cascode at 5.62 uV per mV (5.72 before),
+CH2's devices 0.99 and 0.15 uV of share, CH1 2.1 uV, and the model sums 9.0 uV, so
+most of the transistors' sigma is in no sensitivity row. Cause not isolated; the
+row is on the pending list.
+
 ## Sequencer
 
 **Sequencer output passed codes 7, 6 and 4 at the end of the last code.** The
