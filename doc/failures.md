@@ -375,8 +375,12 @@ at seed 7 -51.30 to +41.67 uV (sigma 15.50), against +/-50 uV; the CI of dba2844
 read sigma 14.4 uV, and the 22.4 pF bank with the low-Vt CH2 12.5 uV on one draw.
 make sens at tt on 9a72127 reads the PMOS cascode at 5.62 uV per mV (5.72 before),
 CH2's devices 0.99 and 0.15 uV of share, CH1 2.1 uV, and the model sums 9.0 uV, so
-most of the transistors' sigma is in no sensitivity row. Cause not isolated; the
-row is on the pending list.
+most of the transistors' sigma is in no sensitivity row. The draws are uncorrelated
+sample by sample from one circuit to the next (correlation -0.08 between the CIs of
+dba2844 and 9a72127), and the four sigmas agree with one value near 14.7 uV within
+the 13% standard error of a 30-sample sigma: the row sits near its limit on any
+draw, as the ripple did before the bank grew. Cause not isolated; the row is on the
+pending list.
 
 ## Sequencer
 
