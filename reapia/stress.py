@@ -35,6 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import netlist as spice
 from reapia import measure as m
 
 # capnet's switch cells and their drivers (drv and any variant of it), as
@@ -72,117 +73,77 @@ def is_kit_device(model):
     return model.startswith("sky130_fd_pr__")
 
 
-def cards(path):
-    """(file, line number, words) of each card, lower case, continuations joined,
-    comments dropped."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StressError(f"cannot read {path}: {error}") from error
-    result = []
-    for number, line in enumerate(text.lower().split("\n"), start=1):
-        line = line.split(";")[0].split("$ ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not result:
-                raise StressError(f"{path}:{number}: continuation with nothing before it")
-            result[-1][2].extend(line[1:].split())
-        else:
-            result.append((path, number, line.split()))
-    return result
-
-
-def read_netlist(path, seen=None):
-    """Subcircuits of a netlist and the files it includes: name -> (ports, body
-    cards)."""
+def netlist_text(path, seen=None):
+    """The text of a netlist with each .include replaced by the included file's
+    text (each file once), "$ " comments dropped."""
     seen = set() if seen is None else seen
     path = Path(path).resolve()
     if path in seen:
-        return {}
+        return ""
     seen.add(path)
-    subckts, current = {}, None
-    for file, number, words in cards(path):
-        head = words[0]
-        if head == ".include":
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise StressError(f"cannot read {path}: {error}") from error
+    out = []
+    for number, line in enumerate(lines, start=1):
+        line = line.split("$ ")[0]
+        words = line.split()
+        if words and words[0].lower() == ".include":
             if len(words) != 2:
-                raise StressError(f"{file}:{number}: .include needs one file")
-            subckts.update(read_netlist(path.parent / words[1].strip("\"'"), seen))
-        elif head == ".subckt":
-            if current is not None or len(words) < 2:
-                raise StressError(f"{file}:{number}: cannot read this .subckt")
-            ports = [word for word in words[2:] if "=" not in word]
-            current = (words[1], ports, [])
-        elif head == ".ends":
-            if current is None:
-                raise StressError(f"{file}:{number}: .ends without .subckt")
-            subckts[current[0]] = (current[1], current[2])
-            current = None
-        elif current is not None:
-            current[2].append((file, number, words))
-    if current is not None:
-        raise StressError(f"{path}: .subckt {current[0]} has no .ends")
-    return subckts
+                raise StressError(f"{path}:{number}: .include needs one file")
+            out.append(netlist_text(path.parent / words[1].strip("\"'"), seen))
+        else:
+            out.append(line)
+    return "\n".join(out)
 
 
-def top_instances(deck):
-    """The deck's own x cards outside any subcircuit."""
-    inside, result = False, []
-    for card in cards(deck):
-        head = card[2][0]
-        if head == ".subckt":
-            inside = True
-        elif head == ".ends":
-            inside = False
-        elif not inside and head.startswith("x"):
-            result.append(card)
-    return result
-
-
-def instance_parts(card):
-    """(name, nodes, model) of an x card: the model is its last word without '='."""
-    file, number, words = card
-    plain = [word for word in words if "=" not in word]
-    if len(plain) < 3:
-        raise StressError(f"{file}:{number}: cannot read the instance {' '.join(words)}")
-    return plain[0], plain[1:-1], plain[-1]
+def deck_text(deck):
+    """A bench deck without its title line, its .include lines (the netlist is
+    read on its own) and its .control block."""
+    try:
+        lines = Path(deck).read_text().split("\n")[1:]
+    except OSError as error:
+        raise StressError(f"cannot read {deck}: {error}") from error
+    kept, control = [], False
+    for line in lines:
+        head = line.split()[0].lower() if line.split() else ""
+        control = (control or head == ".control") and head != ".endc"
+        if not control and head not in (".include", ".endc"):
+            kept.append(line)
+    return "\n".join(kept)
 
 
 def devices(deck, netlist, cells=CELLS):
-    """Each MOSFET inside an instance of one of cells: dicts of path, cell, type
-    and the flattened nodes d, g, s, b."""
-    subckts = read_netlist(netlist)
+    """Each MOSFET inside an instance of one of cells, reached from the deck's
+    top-level instances through the project's SPICE reader (model.netlist):
+    dicts of path, cell (the innermost of cells it sits in), type and the
+    flattened nodes d, g, s, b."""
+    try:
+        library = spice.parse(netlist_text(netlist))
+        bench = spice.parse(deck_text(deck))
+        library.update(bench)
+        library[""].elements = [e for e in library[""].elements if e.name.startswith("x")]
+        flat = spice.flatten(library, "")
+    except spice.NetlistError as error:
+        raise StressError(f"{deck}: {error}") from error
     found = []
-
-    def walk(card, prefix, nets, cell):
-        name, nodes, model = instance_parts(card)
-        mapped = [node if node in GROUND else nets.get(node, prefix + node) for node in nodes]
-        kind = fet_type(model)
+    for device in flat:
+        name = device.path.rsplit(".", 1)[-1]
+        nodes = ["0" if node in GROUND else node for node in device.nodes]
+        kind = fet_type(device.ref)
         if kind is not None:
-            if len(mapped) != 4:
-                raise StressError(f"{card[0]}:{card[1]}: {name} has {len(mapped)} terminals, not d g s b")
-            if cell is not None:
-                found.append(dict(path=prefix + name, cell=cell, type=kind,
-                                  **dict(zip("dgsb", mapped))))
-            return
-        if is_kit_device(model):
-            return
-        if model not in subckts:
-            raise StressError(f"{card[0]}:{card[1]}: no subcircuit {model} for {name}")
-        ports, body = subckts[model]
-        if len(ports) != len(mapped):
-            raise StressError(f"{card[0]}:{card[1]}: {name} has {len(mapped)} nodes, {model} {len(ports)} ports")
-        inner = dict(zip(ports, mapped))
-        for inner_card in body:
-            if inner_card[2][0].startswith("x"):
-                listed = any(fnmatch.fnmatchcase(model, pattern) for pattern in cells)
-                walk(inner_card, prefix + name + ".", inner, model if listed else cell)
-            elif inner_card[2][0].startswith("m"):
-                raise StressError(f"{inner_card[0]}:{inner_card[1]}: a MOSFET card this tool does not read "
-                                  "(the kit's devices are x instances)")
-
-    for card in top_instances(deck):
-        walk(card, "", {}, None)
+            if len(nodes) != 4:
+                raise StressError(f"{device.path} has {len(nodes)} terminals, not d g s b")
+        elif name.startswith("m"):
+            raise StressError(f"{device.path}: a MOSFET card this tool does not read "
+                              "(the kit's devices are x instances)")
+        elif name.startswith("x") and not is_kit_device(device.ref):
+            raise StressError(f"no subcircuit {device.ref} for {device.path}")
+        cell = next((level[1] for level in reversed(device.lineage)
+                     if any(fnmatch.fnmatchcase(level[1], pattern) for pattern in cells)), None)
+        if kind is not None and cell is not None:
+            found.append(dict(path=device.path, cell=cell, type=kind, **dict(zip("dgsb", nodes))))
     if not found:
         raise StressError(f"no devices of {', '.join(cells)} reached from {deck}")
     return found
