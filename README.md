@@ -134,11 +134,11 @@ Each names its run and source; none is part of CI.
   before the clear kept q at 0 V.
 - Offset sensitivity (`make sens`, tt, schematic core, commit 130239a): the OTA's
   shares sum to 9.2 uV, the capnet's switches and caps to 2.4 uV.
-- Tolerance (the run folders of the CI run of commit 42232b8 rerun by hand in plain
-  ngspice with signoff's start-up lines, as `make tol` does; extracted core): chop
-  samples 1 and 2 at tt read 11.19 and 11.23 uV at the deck's 1e-4 against 11.30
-  and 10.07 uV at 3e-5, ripple within 0.03 mV; wake at ss_cold 26 us at 1e-4 and at
-  3e-5. Each moves by less than a tenth of its limit.
+- Tolerance (the run folders of the clean-clone CI of 9a72127 rerun by hand in
+  plain ngspice at reltol 1e-5, ten times the decks' 1e-4, with signoff's start-up
+  lines; extracted core): chop sample 1 at tt -29.25 uV and 5.862 mV at 1e-4 against
+  -29.33 uV and 5.873 mV at 1e-5; wake at ss_cold 29 us at both. Each moves by less
+  than a tenth of its limit.
 - Resetting sampler (`make sampler`, tt, schematic, b6a3b41): -0.56 dB at gain 1
   and -1.34 dB at gain 32, so the ADC must use a tracking sampler.
 - Clock duty (`make duty`, tt, schematic, 1 mV on one OTA input gate, b6a3b41):
